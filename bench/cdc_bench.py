@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""cdc bench: the whole converter on transistors, closed loop, at 1.0, 1.25 and 1.5 pF.
+
+A command bench of signoff: it runs once for each corner, writes its own ngspice decks around
+$SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the cells), runs them in
+$SIGNOFF_DIR, one folder and one ngspice thread a run, and prints its figures as
+`name = number`.
+
+1. Open loop (three runs side by side): cdc_core with CODE driven from a source through 10 kohm,
+   the sensor at 1.0 pF with code 0 and at 1.25 and 1.5 pF with code 1.  They give the SCO's
+   period at each load and the DCO's at both codes, which size the closed-loop runs and serve
+   as the reference of the closed-minus-open check (DR-6).
+2. Closed loop (three runs side by side, one sensor value a process, DR-5): cdc_core with
+   Q = CODE, started near lock from a defined state (ring nodes and latches set by .ic, the
+   bias solved by the operating point), SETTLE DCO cycles, then a WINDOW of 128 cycles.
+
+Figures (rows in the locked limits): slips, rise_min, power_uw, bit_errors, conv_ms; and, per
+sensor value, the ones count, the mean, power per block (DR-1), the closed-minus-open DCO
+period (DR-6) and each run's wall time (DR-5).
+"""
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as m  # noqa: E402
+import decks  # noqa: E402
+
+CS_PF = (1.0, 1.25, 1.5)
+OPEN_CASES = ((1.0, 0), (1.25, 1), (1.5, 1))   # (sensor pF, code) of the open-loop runs
+# DR-7, outside CI (`make open-sensor`): the sensor missing, only its lead stub of 1 fF on the pad
+OPEN_SENSOR_CS_PF = (0.001,)
+OPEN_SENSOR_OPEN_CASES = ((0.001, 0), (1.25, 1))
+SETTLE = 8                                      # the runs start locked (.ic near lock)
+WINDOW = 128
+MARGIN = 3                                      # cycles run after the window
+SETUP = 1e-9     # s: the decimator register's window around the 1.2 V clock edge; the kit's
+HOLD = 1e-9      # sg13g2_dfrbp_1 asks at most 0.76 ns of setup and 0.09 ns of hold in its slow
+                 # Liberty (1.08 V, 125 C)
+WORKERS = 3
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"cdc bench: ${name} is not set (run it through signoff)")
+    return value
+
+
+def run_ngspice(folder, deck_text):
+    """Write deck.sp in its own folder and run ngspice there; return the wall time in s."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text)
+    t0 = time.monotonic()
+    with open(folder / "ngspice.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    wall = time.monotonic() - t0
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if rc != 0 or "Error" in text and "simulation interrupted" in text.lower():
+        raise RuntimeError(f"ngspice failed in {folder} (exit {rc}); see ngspice.log")
+    if "Timestep too small" in text or "timestep too small" in text:
+        raise RuntimeError(f"ngspice stopped on a too small timestep in {folder}")
+    return wall
+
+
+def tag(cs):
+    return f"c{cs:.2f}".replace(".", "p")
+
+
+def main(argv):
+    open_sensor = "--open-sensor" in argv
+    cs_list = OPEN_SENSOR_CS_PF if open_sensor else CS_PF
+    open_cases = OPEN_SENSOR_OPEN_CASES if open_sensor else OPEN_CASES
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    out = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    common = dict(header=header, netlist=netlist, vdd=vdd, vddd=vddd)
+
+    # ---- 1. open loop ----
+    jobs = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for cs, code in open_cases:
+            folder = out / f"open_{tag(cs)}_code{code}"
+            text = decks.open_loop(cs_pf=cs, code=code, t_stop=decks.OPEN_STOP, **common)
+            jobs[(cs, code)] = (folder, pool.submit(run_ngspice, folder, text))
+    t_sco_open, t_dco_open = {}, {0: [], 1: []}
+    for (cs, code), (folder, fut) in jobs.items():
+        wall = fut.result()
+        w = m.read_wrdata(folder / "wave.txt")
+        sco = m.crossings(w["time"], w["v(xdut.sco_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
+        dco = m.crossings(w["time"], w["v(xdut.clk_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
+        t_sco_open[cs] = m.mean_period(sco[decks.OPEN_SKIP:])
+        t_dco_open[code].append(m.mean_period(dco[decks.OPEN_SKIP:]))
+        print(f"wall_s_open_{tag(cs)} = {wall:.1f}")
+    t_dco0 = float(np.mean(t_dco_open[0]))
+    t_dco1 = float(np.mean(t_dco_open[1]))
+    print(f"t_dco0_open_us = {t_dco0 * 1e6:.5f}")
+    print(f"t_dco1_open_us = {t_dco1 * 1e6:.5f}")
+    for cs in cs_list:
+        print(f"t_sco_open_us_{tag(cs)} = {t_sco_open[cs] * 1e6:.5f}")
+        print(f"mean_open_{tag(cs)} = {m.implied_mean(t_sco_open[cs], t_dco0, t_dco1):.5f}")
+
+    # ---- 2. closed loop ----
+    jobs = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for cs in cs_list:
+            folder = out / f"closed_{tag(cs)}"
+            # locked, the DCO's mean period is the SCO's; out of range the code beats and the
+            # DCO's mean period may lie anywhere between its own two, so the longer is taken;
+            # 3% more covers the settling cycles
+            locked = t_dco0 <= t_sco_open[cs] <= t_dco1
+            t_dco = t_sco_open[cs] if locked else t_dco1
+            t_stop = (SETTLE + WINDOW + MARGIN + 1) * t_dco * 1.03
+            text = decks.closed_loop(cs_pf=cs, t_stop=t_stop, **common)
+            jobs[cs] = (folder, pool.submit(run_ngspice, folder, text))
+
+    slips, ones, power, bit_err, period = {}, {}, {}, {}, {}
+    for cs in cs_list:
+        folder, fut = jobs[cs]
+        wall = fut.result()
+        r = closed_loop_figures(m.read_wrdata(folder / "wave.txt"), vdd, vddd)
+        slips[cs], ones[cs], power[cs], bit_err[cs], period[cs] = (
+            r["slips"], r["ones"], r["power"], r["bit_errors"], r["period"])
+        t = tag(cs)
+        mean = r["ones"] / WINDOW
+        t_open = t_dco0 + mean * (t_dco1 - t_dco0)
+        print(f"wall_s_closed_{t} = {wall:.1f}")
+        print(f"ones_{t} = {r['ones']}")
+        print(f"mean_{t} = {mean:.5f}")
+        print(f"slips_{t} = {r['slips']}")
+        print(f"bit_errors_{t} = {r['bit_errors']}")
+        print(f"power_uw_{t} = {r['power'] * 1e6:.4f}")
+        for block, p in r["blocks"].items():
+            print(f"power_{block}_uw_{t} = {p * 1e6:.4f}")
+        print(f"t_dco_closed_us_{t} = {r['period'] * 1e6:.5f}")
+        print(f"dt_dco_closed_open_ns_{t} = {(r['period'] - t_open) * 1e9:.3f}")
+        print(f"dt_sco_closed_open_ns_{t} = {(r['period'] - t_sco_open[cs]) * 1e9:.3f}")
+        if r["code_window"] is None:
+            print(f"# code_window_{t}: the code did not move in the window")
+        else:
+            print(f"code_window_ns_{t} = {r['code_window'] * 1e9:.1f}")
+
+        print(f"sco_edges_per_512_{t} = {r['sco_per_512']:.1f}")
+
+    if open_sensor:
+        return              # DR-7 prints what the code does; the rows' figures need all three
+    print(f"slips = {sum(slips.values())}")
+    print(f"rise_min = {m.rise_min([ones[cs] for cs in CS_PF])}")
+    print(f"power_uw = {max(power.values()) * 1e6:.4f}")
+    print(f"bit_errors = {sum(bit_err.values())}")
+    print(f"conv_ms = {512 * period[1.25] * 1e3:.4f}")
+
+
+def closed_loop_figures(w, vdd, vddd):
+    """Figures of one closed-loop run from its waveforms (see the module's docstring)."""
+    t = w["time"]
+    clk = m.crossings(t, w["v(xdut.clk_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
+    sco = m.crossings(t, w["v(xdut.sco_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
+    win = m.window(clk, SETTLE, WINDOW)
+    mid = 0.5 * (win[:-1] + win[1:])                       # code is settled half a cycle on
+    code_mid = m.sample_at(t, w["v(code)"], mid)
+    ones = m.ones_count(code_mid, vdd / 2)
+    # the 1.2 V clock's rising edges inside the window; BS must hold the code's level over the
+    # decimator register's setup and hold window around each
+    clk12 = m.crossings(t, w["v(clk)"], vddd / 2, "rise", hyst=0.1 * vddd)
+    clk12 = clk12[(clk12 > win[0]) & (clk12 < win[-1])]
+    if len(clk12) < WINDOW - 2:
+        raise m.MeasureError(f"only {len(clk12)} edges of the 1.2 V clock in the window")
+    errors = m.handoff_errors(t, w["v(bs)"], w["v(code)"], clk12, SETUP, HOLD, vddd / 2, vdd / 2)
+    blocks = {}
+    for block in ("bias", "osc", "pd", "ls"):
+        blocks[block] = m.mean_power(t, np.full_like(t, vdd), w[f"i(v{block})"], win[0], win[-1])
+    # the code's switching edges against the DCO's loaded node: how long LOAD still rests
+    # at VSS after each (the window, >= 50 ns); an edge while LOAD is up gives a negative time
+    code_edges = np.sort(np.concatenate([
+        m.crossings(t, w["v(code)"], vdd / 2, "rise", hyst=0.1 * vdd),
+        m.crossings(t, w["v(code)"], vdd / 2, "fall", hyst=0.1 * vdd)]))
+    code_edges = code_edges[(code_edges > win[0]) & (code_edges < win[-1])]
+    if len(code_edges):
+        margins = m.rest_margins(code_edges, t, w[decks.LOAD_NODE], 0.1 * vdd)
+        code_window = float(margins.min())
+    else:
+        code_window = None
+    sco_in = np.count_nonzero((sco >= win[0]) & (sco < win[-1]))
+    return dict(slips=m.phase_slips(win, sco), ones=ones, sco_per_512=512.0 * sco_in / WINDOW, bit_errors=errors,
+                power=sum(blocks.values()), blocks=blocks, period=m.mean_period(win),
+                code_window=code_window)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

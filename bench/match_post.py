@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""Post script of the match deck: SCO-to-DCO frequency mismatch of one seeded sample.
+
+Reads match.txt from $SIGNOFF_DIR (both rings open loop with equal nominal loads) and prints
+mismatch_pct = (f_sco - f_dco) / f_dco in %, from the mean periods over the rising edges after
+the first SKIP; signoff takes its sigma over the samples.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as m  # noqa: E402
+
+SKIP = 2
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    w = m.read_wrdata(folder / "match.txt")
+    per = {}
+    for ring, node in (("sco", "v(xdut.sco_a)"), ("dco", "v(xdut.clk_a)")):
+        rises = m.crossings(w["time"], w[node], vdd / 2, "rise", hyst=0.1 * vdd)
+        if len(rises) < SKIP + 4:
+            raise m.MeasureError(f"{ring}: {len(rises)} rising edges, too few")
+        per[ring] = m.mean_period(rises[SKIP:])
+    print(f"t_sco_us = {per['sco'] * 1e6:.5f}")
+    print(f"t_dco_us = {per['dco'] * 1e6:.5f}")
+    print(f"mismatch_pct = {m.frequency_mismatch_pct(per['sco'], per['dco']):.4f}")
+
+
+if __name__ == "__main__":
+    main()

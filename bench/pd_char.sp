@@ -1,0 +1,295 @@
+pd characterisation: clock-to-Q, setup, hold, regeneration time constant, power
+* D and CK come through inverters of kit devices (as the rings' squaring buffers drive them),
+* fed by 5 ns ramps (pin edges ~1.5-2.5 ns, 10-90%); D and CK also carry the level shifters that tap them at the top level.
+* Q carries its real loads: the DCO's CODE buffer (a small inverter), a level shifter and 20 fF.
+* Only the cell's own supply VPD is measured for power.
+* ngspice control syntax: comparisons are written gt/lt/le ('>' would redirect output), and
+* the largest steps are odd values (19.37 ps ...): a round step against the bisected edge times
+* can leave ngspice a 1e-23 s step before a breakpoint ('timestep too small').
+* Timing runs use a 25 ns clock (the flip-flop is static; edges and loads are as in use): the
+* first edge sets Q, D moves, the second edge is timed.  Setup and hold are the D-to-CK offsets
+* (at the pins, 50% levels) where clock-to-Q has grown by 10%, worst of both polarities.
+* Regeneration: the D edge is bisected onto the metastable offset (clock high 200 ns), then
+* clock-to-Q is read 10, 1 and 0.1 ps from it: tau_ns = its growth over the two decades / ln 100,
+* tau_a_ns and tau_b_ns the single decades (they agree within a few % where the exponential
+* holds); tcq_meta_ns is the 0.1 ps case, n_tau_50ns = (50 ns - tcq_meta) / tau, the time
+* constants left in the 50 ns window.
+* The power run uses the real 400 kHz clock with Q toggling every cycle (the worst activity).
+* Figures: tcq_ns, tcq_rise_ns, tcq_fall_ns, setup_ns, hold_ns, tau_ns, tau_a_ns, tau_b_ns,
+* tcq_meta_ns, n_tau_50ns, power_uw, idle_na (the cell's supply current between edges),
+* ck_edge_ns and d_edge_ns (the input edges, 10-90%).
+.include ../spice/pd.sp
+.include ../spice/lshift.sp
+
+.param va={vdd} vd={vddd}
+VPD  vpd  0 {va}              ; the cell's own supply: power is read here
+VDRV vdrv 0 {va}              ; drivers and loads on VDDA
+VDD1 vdd1 0 {vd}              ; 1.2 V side of the loading level shifters
+
+* drivers: source ramps -> inverters of kit devices -> D, CK pins
+VDS  ds  0 PULSE({va} 0 20n 5n 5n 1u 10u)
+VCKS cks 0 PULSE({va} 0 5n 5n 5n 7.5n 25n)
+XDN  d  ds  0    0    sg13_lv_nmos w=0.15u l=0.50u   ; weak, so the pins see ~2 ns edges
+XDP  d  ds  vdrv vdrv sg13_lv_pmos w=0.30u l=0.50u
+XCN  ck cks 0    0    sg13_lv_nmos w=0.15u l=0.50u
+XCP  ck cks vdrv vdrv sg13_lv_pmos w=0.30u l=0.50u
+
+XDUT vpd 0 d ck q qb pd
+
+* loads
+XLD  vdrv vdd1 0 d  lsd  lshift inv=0   ; SCO range-flag shifter on D
+XLC  vdrv vdd1 0 ck lsc  lshift inv=1   ; clock shifter on CK
+XLQ  vdrv vdd1 0 q  lsq  lshift inv=0   ; code shifter on Q
+XBN  cb  q   0    0    sg13_lv_nmos w=0.30u l=0.13u  ; DCO CODE buffer input
+XBP  cb  q   vdrv vdrv sg13_lv_pmos w=0.60u l=0.13u
+XWQ  q  0 cparasitic c=20f
+XWQB qb 0 cparasitic c=2f
+XWD  d  0 cparasitic c=5f
+XWC  ck 0 cparasitic c=5f
+
+* the output latch starts from a defined state (Q = 0); the first clock edge then samples D = 0
+.ic v(xdut.qi)=0 v(xdut.qbi)={va}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+let w_v = v(vpd)
+set vs = "$&w_v"
+* bookkeeping lives in the const plot, which 'destroy all' keeps
+setplot const
+let vsup = $vs
+let vhalf = vsup/2
+set vh = "$&vhalf"
+echo supply $vs V
+let w_ok = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let it = 0
+let tds = 0
+let pws = 0
+let w_su = 0
+let w_ho = 0
+let w_tq0 = 0
+let w_tq1 = 0
+let tau_ns = 0
+let tau_a_ns = 0
+let tau_b_ns = 0
+let n_tau_50ns = 0
+let eps = 0
+let k = 0
+let tcq_meta_ns = 0
+let power_uw = 0
+let ck_edge_ns = 0
+let d_edge_ns = 0
+let idle_na = 0
+
+* ---- timing runs: CK rises at ~5 ns and ~30 ns (source), falls at ~20 ns and ~45 ns
+let tcke = 30e-9
+let npol = 0
+let tcqn = vector(2)
+let tcqw = 0
+let setw = -1
+let holdw = -1
+while npol lt 2
+  * npol 0: D rises (Q 0 -> 1); npol 1: D falls (Q 1 -> 0)
+  if npol = 0
+    set v1 = $vs
+    set v2 = 0
+  else
+    set v1 = 0
+    set v2 = $vs
+  end
+  * -- nominal clock-to-Q: D moves 8 ns before the edge
+  let tds = tcke - 8e-9
+  set tdx = "$&tds"
+  alter @vds[pulse] = [ $v1 $v2 $tdx 5n 5n 1u 10u ]
+  tran 5p 44n 0 19.37p
+  meas tran w_qe find v(q) at=43n
+  if npol = 0
+    let w_ok = w_qe gt vhalf
+  else
+    let w_ok = w_qe lt vhalf
+  end
+  if w_ok = 0
+    echo error: nominal capture failed
+  end
+  meas tran w_tck when v(ck)=$vh rise=1 from=25n
+  meas tran w_tq when v(q)=$vh cross=1 from=25n
+  let tcqn[npol] = w_tq - w_tck
+  if npol = 0
+    * input edges as the cell sees them (10-90%, rising)
+    let w_v1 = 0.1*vsup
+    let w_v9 = 0.9*vsup
+    set v10 = "$&w_v1"
+    set v90 = "$&w_v9"
+    meas tran w_c1 when v(ck)=$v10 rise=1 from=25n
+    meas tran w_c9 when v(ck)=$v90 rise=1 from=25n
+    meas tran w_d1 when v(d)=$v10 rise=1
+    meas tran w_d9 when v(d)=$v90 rise=1
+    let ck_edge_ns = 1e9*(w_c9 - w_c1)
+    let d_edge_ns = 1e9*(w_d9 - w_d1)
+  end
+  if tcqn[npol] gt tcqw
+    let tcqw = tcqn[npol]
+  end
+  destroy all
+
+  * -- setup: bisect the D edge's lead (source) until clock-to-Q grows by 10%
+  let lo = -2e-9
+  let hi = 4e-9
+  let it = 0
+  while it lt 10
+    let mid = (lo + hi)/2
+    let tds = tcke - mid
+    set tdx = "$&tds"
+    alter @vds[pulse] = [ $v1 $v2 $tdx 5n 5n 1u 10u ]
+    tran 5p 44n 0 19.37p
+    meas tran w_qe find v(q) at=43n
+    if npol = 0
+      let w_ok = w_qe gt vhalf
+    else
+      let w_ok = w_qe lt vhalf
+    end
+    if w_ok = 1
+      meas tran w_tck when v(ck)=$vh rise=1 from=25n
+      meas tran w_tq when v(q)=$vh cross=1 from=25n
+      let w_ok = (w_tq - w_tck) le 1.1*tcqn[npol]
+    end
+    if w_ok = 1
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy all
+    let it = it + 1
+  end
+  * setup from the pins at the passing edge
+  let tds = tcke - hi
+  set tdx = "$&tds"
+  alter @vds[pulse] = [ $v1 $v2 $tdx 5n 5n 1u 10u ]
+  tran 5p 44n 0 19.37p
+  meas tran w_tck when v(ck)=$vh rise=1 from=25n
+  meas tran w_td when v(d)=$vh cross=1 from=21n
+  let w_su = w_tck - w_td
+  if w_su gt setw
+    let setw = w_su
+  end
+  destroy all
+
+  * -- hold: D takes the new value at ~20 ns and returns to the old one after the edge;
+  *    bisect the return until Q still moves, within 110% clock-to-Q, and stays
+  let lo = -3e-9
+  let hi = 3e-9
+  let it = 0
+  while it lt 10
+    let mid = (lo + hi)/2
+    let pws = tcke + mid - 20e-9 - 5e-9
+    set pwx = "$&pws"
+    alter @vds[pulse] = [ $v1 $v2 20n 5n 5n $pwx 10u ]
+    tran 5p 44n 0 19.37p
+    meas tran w_qe find v(q) at=43n
+    if npol = 0
+      let w_ok = w_qe gt vhalf
+    else
+      let w_ok = w_qe lt vhalf
+    end
+    if w_ok = 1
+      meas tran w_tck when v(ck)=$vh rise=1 from=25n
+      meas tran w_tq when v(q)=$vh cross=1 from=25n
+      let w_ok = (w_tq - w_tck) le 1.1*tcqn[npol]
+    end
+    if w_ok = 1
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy all
+    let it = it + 1
+  end
+  let pws = tcke + hi - 20e-9 - 5e-9
+  set pwx = "$&pws"
+  alter @vds[pulse] = [ $v1 $v2 20n 5n 5n $pwx 10u ]
+  tran 5p 44n 0 19.37p
+  meas tran w_tck when v(ck)=$vh rise=1 from=25n
+  meas tran w_td when v(d)=$vh cross=1 from=26n
+  let w_ho = w_td - w_tck
+  if w_ho gt holdw
+    let holdw = w_ho
+  end
+  destroy all
+  let npol = npol + 1
+end
+
+* ---- regeneration: no first edge (the .ic holds Q = 0 and the master follows D = 0); CK
+*      rises at ~20 ns and stays high; D rises near it.  Tighter tolerances here, so the
+*      bisection gets within ~1e-14 s of the metastable offset (the numerical floor); the
+*      clock-to-Q is then taken 10, 1 and 0.1 ps before that offset, where it grows by
+*      tau*ln(10) a decade.
+option reltol=1e-6 vntol=1e-9 abstol=1e-15
+alter @vcks[pulse] = [ $vs 0 20n 5n 5n 200n 1u ]
+let tcke = 20e-9
+let lo = -1e-9
+let hi = 2e-9
+let it = 0
+while it lt 22
+  let mid = (lo + hi)/2
+  let tds = tcke - mid
+  set tdx = "$&tds"
+  alter @vds[pulse] = [ $vs 0 $tdx 5n 5n 2u 10u ]
+  tran 5p 60n 0 9.37p
+  meas tran w_qe find v(q) at=59n
+  if w_qe gt vhalf
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let it = it + 1
+end
+let tcqm = vector(3)
+let k = 0
+let eps = 1e-11
+while k lt 3
+  let tds = tcke - hi - eps
+  set tdx = "$&tds"
+  alter @vds[pulse] = [ $vs 0 $tdx 5n 5n 2u 10u ]
+  tran 5p 60n 0 9.37p
+  meas tran w_qe find v(q) at=59n
+  if w_qe lt vhalf
+    echo error: no capture near the metastable offset
+  end
+  meas tran w_tck when v(ck)=$vh rise=1
+  meas tran w_tq when v(q)=$vh rise=1
+  let tcqm[k] = w_tq - w_tck
+  destroy all
+  let eps = eps/10
+  let k = k + 1
+end
+let tau_a_ns = 1e9*(tcqm[1] - tcqm[0])/ln(10)
+let tau_b_ns = 1e9*(tcqm[2] - tcqm[1])/ln(10)
+let tau_ns = 1e9*(tcqm[2] - tcqm[0])/ln(100)
+let tcq_meta_ns = 1e9*tcqm[2]
+let n_tau_50ns = (50 - tcq_meta_ns)/tau_ns
+option reltol=1e-4 vntol=1e-6 abstol=1e-12
+
+* ---- power at 400 kHz, Q toggling every cycle (D at 200 kHz between clock edges)
+alter @vcks[pulse] = [ $vs 0 100n 5n 5n 1.245u 2.5u ]
+alter @vds[pulse] = [ $vs 0 1.35u 5n 5n 2.495u 5u ]
+tran 50p 12.7u 0 0.973n
+meas tran w_ipd avg i(vpd) from=2.6u to=12.6u
+meas tran w_ilk avg i(vpd) from=2.0u to=2.3u
+let power_uw = -1e6*w_ipd*vsup
+let idle_na = -1e9*w_ilk
+destroy all
+
+let tcq_ns = tcqw*1e9
+let tcq_rise_ns = tcqn[0]*1e9
+let tcq_fall_ns = tcqn[1]*1e9
+let setup_ns = setw*1e9
+let hold_ns = holdw*1e9
+print tcq_ns tcq_rise_ns tcq_fall_ns setup_ns hold_ns ck_edge_ns d_edge_ns
+print tau_ns tau_a_ns tau_b_ns tcq_meta_ns n_tau_50ns power_uw idle_na
+.endc
+.end

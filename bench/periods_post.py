@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Post script of the periods deck: open-loop periods and the supply shift of the implied mean.
+
+Reads the deck's waveforms per_v{supply}_cs{pF}_code{0|1}.txt from $SIGNOFF_DIR.  Each
+ring's period is the mean over its rising edges after the first SKIP; the DCO's period at a
+code is the mean over the runs at that code.  Prints each period, the implied means
+(T_sco - T_dco0)/(T_dco1 - T_dco0) and supply_shift_pct, their largest move from 0.8 to 1.0 V.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as m  # noqa: E402
+
+SUPPLIES = (0.8, 1.0)
+LOADS = (1.0, 1.25, 1.5)
+SKIP = 2
+NAME = re.compile(r"per_v([0-9.]+)_cs([0-9.]+)_code([01])\.txt$")
+
+
+def ring_period(t, v, vdd):
+    rises = m.crossings(t, v, vdd / 2, "rise", hyst=0.1 * vdd)
+    if len(rises) < SKIP + 4:
+        raise m.MeasureError(f"{len(rises)} rising edges: the ring did not run for 3 cycles")
+    return m.mean_period(rises[SKIP:])
+
+
+def periods(folder):
+    """{supply: {'sco': {pF: T}, 'dco': {code: T}}} from the waveform files in folder."""
+    found = {}
+    for path in sorted(Path(folder).glob("per_*.txt")):
+        hit = NAME.search(path.name)
+        if not hit:
+            raise m.MeasureError(f"{path.name}: not a periods waveform name")
+        vs, cs, code = float(hit[1]), float(hit[2]), int(hit[3])
+        w = m.read_wrdata(path)
+        t_sco = ring_period(w["time"], w["v(xdut.sco_a)"], vs)
+        t_dco = ring_period(w["time"], w["v(xdut.clk_a)"], vs)
+        entry = found.setdefault(vs, {"sco": {}, "dco": {0: [], 1: []}})
+        entry["sco"][cs] = t_sco
+        entry["dco"][code].append(t_dco)
+    for vs in SUPPLIES:
+        if vs not in found:
+            raise m.MeasureError(f"no run at {vs} V")
+        missing = [cs for cs in LOADS if cs not in found[vs]["sco"]]
+        if missing or not found[vs]["dco"][0] or not found[vs]["dco"][1]:
+            raise m.MeasureError(f"at {vs} V a load or a code is missing ({missing})")
+        found[vs]["dco"] = {c: sum(v) / len(v) for c, v in found[vs]["dco"].items()}
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    p = periods(folder)
+    means = {}
+    for vs in SUPPLIES:
+        d0, d1 = p[vs]["dco"][0], p[vs]["dco"][1]
+        tag = f"{vs:.1f}".replace(".", "v")
+        print(f"t_dco0_us_{tag} = {d0 * 1e6:.5f}")
+        print(f"t_dco1_us_{tag} = {d1 * 1e6:.5f}")
+        means[vs] = []
+        for cs in LOADS:
+            ctag = f"{cs:.2f}".replace(".", "p")
+            mean = m.implied_mean(p[vs]["sco"][cs], d0, d1)
+            means[vs].append(mean)
+            print(f"t_sco_us_{tag}_c{ctag} = {p[vs]['sco'][cs] * 1e6:.5f}")
+            print(f"mean_{tag}_c{ctag} = {mean:.5f}")
+    print(f"supply_shift_pct = {m.supply_shift_pct(means[SUPPLIES[0]], means[SUPPLIES[1]]):.4f}")
+
+
+if __name__ == "__main__":
+    main()

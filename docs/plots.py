@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Generator of the datasheet's plots (docs/*.png) from the waveforms and logs of a signoff run.
+
+    python3 docs/plots.py [SPEC_FOLDER]
+
+SPEC_FOLDER is the `spec` folder of a whole `signoff run` (default build/signoff/bbpll_cdc/spec).
+It reads cdc/CORNER/command.log (means, closed loop and implied by the open-loop periods),
+cdc/tt/closed_c1p25/wave.txt and startup/tt/start.txt, and writes transfer.png, lock_tt.png and
+startup_tt.png.  The plots are schematic runs; each names the run folder it was drawn from.
+Needs matplotlib (requirements-docs.txt); CI does not draw plots.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure as m  # noqa: E402
+
+OUT = Path(__file__).resolve().parent
+CORNERS = ("tt", "slow_cold", "fast_hot")
+CS = (1.0, 1.25, 1.5)
+FIG = (6.0, 3.6)
+
+
+def figures(log):
+    """name -> value from a bench log's `name = number` lines."""
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        hit = re.match(r"^([A-Za-z_0-9]+) = ([-+0-9.eE]+)$", line.strip())
+        if hit:
+            found[hit[1]] = float(hit[2])
+    return found
+
+
+def transfer(spec):
+    fig, ax = plt.subplots(figsize=FIG)
+    drawn = 0
+    for corner in CORNERS:
+        log = spec / "cdc" / corner / "command.log"
+        if not log.exists():
+            continue
+        f = figures(log)
+        tags = [f"c{c:.2f}".replace(".", "p") for c in CS]
+        closed = [f.get(f"mean_{t}") for t in tags]
+        implied = [f.get(f"mean_open_{t}") for t in tags]
+        if None in closed or None in implied:
+            raise SystemExit(f"{log}: a mean is missing")
+        line, = ax.plot(CS, closed, "o-", label=f"{corner}: closed loop, 128 cycles")
+        ax.plot(CS, implied, "x--", color=line.get_color(), label=f"{corner}: open-loop periods")
+        drawn += 1
+    if not drawn:
+        raise SystemExit(f"no cdc run under {spec}")
+    ax.set_xlabel("sensor capacitance (pF)")
+    ax.set_ylabel("bitstream mean (FS)")
+    ax.set_title("Transfer, schematic (cdc bench)", fontsize=10)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "transfer.png", dpi=90)
+
+
+def lock(spec):
+    w = m.read_wrdata(spec / "cdc" / "tt" / "closed_c1p25" / "wave.txt")
+    t = w["time"]
+    sel = (t > 20e-6) & (t < 40e-6)
+    fig, axes = plt.subplots(3, 1, figsize=(6.0, 4.2), sharex=True)
+    axes[0].plot(t[sel] * 1e6, w["v(xdut.sco_a)"][sel], label="SCO_A")
+    axes[0].plot(t[sel] * 1e6, w["v(xdut.clk_a)"][sel], label="CLK_A")
+    axes[1].plot(t[sel] * 1e6, w["v(xdut.xosc.xd.load)"][sel], color="C2", label="DCO LOAD")
+    axes[2].plot(t[sel] * 1e6, w["v(code)"][sel], color="C3", label="CODE")
+    axes[2].plot(t[sel] * 1e6, w["v(bs)"][sel], color="C4", label="BS (1.2 V)")
+    for ax in axes:
+        ax.set_ylabel("V")
+        ax.legend(fontsize=7, loc="upper right")
+        ax.grid(alpha=0.3)
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title("Locked loop at 1.25 pF, tt, schematic (cdc bench)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(OUT / "lock_tt.png", dpi=90)
+
+
+def startup(spec):
+    w = m.read_wrdata(spec / "startup" / "tt" / "start.txt")
+    t = w["time"] * 1e6
+    fig, axes = plt.subplots(2, 1, figsize=(6.0, 3.8), sharex=True)
+    axes[0].plot(t, w["v(vdda)"], label="VDDA")
+    axes[0].plot(t, w["v(xdut.sco_a)"], lw=0.6, label="SCO_A")
+    axes[0].plot(t, w["v(xdut.clk_a)"], lw=0.6, label="CLK_A")
+    axes[0].set_ylabel("V")
+    axes[1].plot(t, -w["i(vbias)"] * 1e9, color="C3", label="bias block supply current")
+    axes[1].set_ylabel("nA")
+    for ax in axes:
+        ax.legend(fontsize=7, loc="lower right")
+        ax.grid(alpha=0.3)
+    axes[-1].set_xlabel("time from the start of the supply ramp (us)")
+    axes[0].set_title("Start-up from a 10 us ramp, tt, schematic (startup bench)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(OUT / "startup_tt.png", dpi=90)
+
+
+def main(argv):
+    spec = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/bbpll_cdc/spec")
+    transfer(spec)
+    lock(spec)
+    startup(spec)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
