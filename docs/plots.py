@@ -92,7 +92,7 @@ def startup(spec):
     axes[0].plot(t, w["v(xdut.sco_a)"], lw=0.6, label="SCO_A")
     axes[0].plot(t, w["v(xdut.clk_a)"], lw=0.6, label="CLK_A")
     axes[0].set_ylabel("V")
-    axes[1].plot(t, -w["i(vbias)"] * 1e9, color="C3", label="bias block supply current")
+    axes[1].plot(t, abs(w["i(vbias)"]) * 1e9, color="C3", label="bias block supply current")
     axes[1].set_ylabel("nA")
     for ax in axes:
         ax.legend(fontsize=7, loc="lower right")

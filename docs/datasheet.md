@@ -4,8 +4,9 @@ Capacitance-to-digital converter for a 1.0 to 1.5 pF capacitive pressure sensor,
 sg13_lv devices, analog supply 0.8 to 1.0 V, 0 to 70 C, bitstream and clock handed to the chip's
 1.2 V logic supply. Status: every analog block on transistors, simulated as schematic; not drawn,
 not extracted; the loop model and the sinc2 decimator are not built yet. Every figure below names
-the run that made it; all are schematic runs (`signoff sim signoff/bbpll_cdc.toml BENCH --corner C`,
-2026-12-22), none comes from the model or an extracted layout.
+the run that made it; all are schematic runs: the whole `signoff run` of CI on a clean clone,
+2026-12-22 (single-bench `signoff sim` runs of that day gave the same figures, and the block bench
+bias_char its own); none comes from the model or an extracted layout.
 
 ## Pins
 
@@ -34,17 +35,17 @@ package (an estimate, not extracted), and the kit's ESD pair diodevdd_2kv / diod
 
 | characteristic | tt | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
-| analog supply power, worst of 1.0/1.25/1.5 pF | 1.93 uW | 1.03 uW | 4.22 uW | < 2.5 uW at tt | cdc |
-| of which rings, legs and buffers (at 1.5 pF) | 1.64 uW | 0.86 uW | 3.60 uW | budget 1.9 uW | cdc |
+| analog supply power, worst of 1.0/1.25/1.5 pF | 1.95 uW | 1.03 uW | 4.22 uW | < 2.5 uW at tt | cdc |
+| of which rings, legs and buffers (at 1.5 pF) | 1.66 uW | 0.86 uW | 3.60 uW | budget 1.9 uW | cdc |
 | of which bias | 0.27 uW | 0.16 uW | 0.55 uW | | cdc |
 | of which phase detector (at 1.5 pF) | 0.018 uW | 0.010 uW | 0.057 uW | budget 0.08 uW | cdc |
-| DCO period, code 0 / code 1, open loop | 2.08 / 3.01 us | 2.99 / 4.42 us | 1.41 / 1.94 us | | cdc |
+| DCO period, code 0 / code 1, open loop | 2.16 / 3.10 us | 2.99 / 4.42 us | 1.41 / 1.94 us | | cdc |
 | bitstream mean at 1.0 / 1.25 / 1.5 pF, 128 cycles | 0.211 / 0.438 / 0.656 | 0.117 / 0.320 / 0.523 | 0.336 / 0.586 / 0.836 | rising | cdc |
 | cycle slips, three sensor values | 0 | 0 | 0 | 0 | cdc |
 | 1.2 V bitstream errors | 0 | 0 | 0 | 0 | cdc |
-| conversion, 512 cycles at 1.25 pF | 1.27 ms | 1.77 ms | 0.88 ms | 1.0-1.6 ms at tt | cdc |
-| code edge to the DCO's loaded node leaving VSS, least | 388 ns | 423 ns | 221 ns | >= 50 ns (architecture) | cdc |
-| closed- minus open-loop DCO period (DR-6) | -1.4 to -1.8 ns | -2.8 to -3.4 ns | -0.5 to -0.9 ns | | cdc |
+| conversion, 512 cycles at 1.25 pF | 1.31 ms | 1.77 ms | 0.88 ms | 1.0-1.6 ms at tt | cdc |
+| code edge to the DCO's loaded node leaving VSS, least | 325 ns | 423 ns | 221 ns | >= 50 ns (architecture) | cdc |
+| closed- minus open-loop DCO period (DR-6) | -1.2 to -1.8 ns | -2.8 to -3.4 ns | -0.5 to -0.9 ns | | cdc |
 | supply shift of the implied mean, 0.8 to 1.0 V, worst of 0/27/70 C | 0.129 % FS | 0.207 % FS | 0.128 % FS | < 1 % FS | periods |
 | ring-to-ring frequency mismatch, sigma of 30 seeded samples | 0.92 % | | | < 2 % | match |
 | start-up from a 10 us ramp | 43.7 us | 66.0 us | 39.6 us | < 100 us | startup |
@@ -79,9 +80,9 @@ IEEE TCAS-I 63(5), 2016 (section III).
 |---|---|---|---|
 | process | 130 nm CMOS | IHP SG13G2 (130 nm BiCMOS), sg13_lv | the chip's process |
 | supply | 0.3 V | 0.8-1.0 V analog, 1.2 V logic | the chip's analog supply; the supply row asks the transfer to hold over 0.8-1.0 V, so the rings are current-starved from a beta-multiplier reference rather than run from the supply |
-| power | 270 nW, whole interface | 1.93 uW at tt, schematic (cdc bench) | sized loads of about 1 pF on each ring's stage 1 at 0.9 V, and each ring's own bias legs (DR-6) |
-| oscillator frequency | 825 kHz at 0.3 V | 330-480 kHz at tt (DCO 2.08-3.01 us), schematic (cdc bench) | the specification's about 1.1 pJ a loaded stage and cycle and its 2.5 uW |
-| conversion | 1 ms, OSR 825 | 512 DCO cycles, 1.27 ms at tt | a power-of-two word for the sinc2 decimator |
+| power | 270 nW, whole interface | 1.95 uW at tt, schematic (cdc bench) | sized loads of about 1 pF on each ring's stage 1 at 0.9 V, and each ring's own bias legs (DR-6) |
+| oscillator frequency | 825 kHz at 0.3 V | 320-460 kHz at tt (DCO 2.16-3.10 us), schematic (cdc bench) | the specification's about 1.1 pJ a loaded stage and cycle and its 2.5 uW |
+| conversion | 1 ms, OSR 825 | 512 DCO cycles, 1.31 ms at tt | a power-of-two word for the sinc2 decimator |
 | ENOB | 6.1 bits | at least 8 bits required (model, not built yet) | the specification |
 | DCO | extra load switched in one stage | a MIM reference load whose bottom plate an NMOS switches to VSS, moved only while the loaded node rests at VSS; a replica of the pad's ESD pair on the DCO's loaded node | the switch's charge and the ESD junctions then load both rings alike |
 | outputs | bitstream | bitstream, clock and SCO level-shifted to 1.2 V | the decimator runs on the chip's 1.2 V standard cells; the SCO's edges give a range flag (DR-7) |

@@ -66,15 +66,17 @@ note says otherwise.
   which showed as a negative code window at 1.25 and 1.5 pF. Fix: gear integration; 150 us tests
   and the three closed-loop runs since showed no flip (code window 388 ns at tt).
 - **DR-5, the whole-loop transient is slower than planned.** One closed-loop run (8 + 128 + 4 DCO
-  cycles, about 357 us, 165 000 time points) takes 1000-1160 s on one ngspice thread at tt
-  (`signoff sim signoff/bbpll_cdc.toml cdc --corner tt`, 2026-12-22; alone, 60 us of it took 167 s).
+  cycles, 250-500 us of simulated time, about 165 000 time points at tt) takes 908-1323 s on one ngspice thread
+  (`signoff sim signoff/bbpll_cdc.toml cdc --corner C` at slow_cold and fast_hot, 2026-12-22; 60 us
+  of a tt closed-loop deck took 167 s alone) and 1892-2105 s inside the whole CI run of that day.
   Tried: fewer saved nodes (ten vectors already); starting nearer lock (eight settling cycles
   already, the rings and latches set by .ic); options: trtol = 7 with chgtol = 1e-14 or 1e-16
   stopped with 'timestep too small' at 14-16 us (an ESD diode, the SCO's buffered output);
   trtol = 4 with chgtol = 1e-17 ran 17 % faster, not the factor of two needed; KLU against
   Sparse, no difference (device evaluation of about 200 PSP instances dominates, about 6 ms a
   step). Not fixed: the bench runs its three sensor values side by side, one thread each, so its
-  wall time is that of one run plus the open-loop runs, about 20 min a corner.
+  wall time is that of one run plus the open-loop runs, 20-35 min a corner; the whole CI run took
+  2934 s. Listed in the pending list.
 - Bench: **the open-sensor run stopped with too few DCO edges** (117 of 137). The closed-loop
   run's length took the DCO's period as the SCO's clamped to the DCO's range, which holds when
   locked; with the sensor missing the code beats and the DCO's mean period lies between its two
