@@ -20,10 +20,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import measure as m  # noqa: E402
+from cdc_bench import CS_PF, tag  # noqa: E402  (the cdc bench's sensor values and figure tags)
 
 OUT = Path(__file__).resolve().parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
-CS = (1.0, 1.25, 1.5)
 FIG = (6.0, 3.6)
 
 
@@ -45,13 +45,13 @@ def transfer(spec):
         if not log.exists():
             continue
         f = figures(log)
-        tags = [f"c{c:.2f}".replace(".", "p") for c in CS]
+        tags = [tag(c) for c in CS_PF]
         closed = [f.get(f"mean_{t}") for t in tags]
         implied = [f.get(f"mean_open_{t}") for t in tags]
         if None in closed or None in implied:
             raise SystemExit(f"{log}: a mean is missing")
-        line, = ax.plot(CS, closed, "o-", label=f"{corner}: closed loop, 128 cycles")
-        ax.plot(CS, implied, "x--", color=line.get_color(), label=f"{corner}: open-loop periods")
+        line, = ax.plot(CS_PF, closed, "o-", label=f"{corner}: closed loop, 128 cycles")
+        ax.plot(CS_PF, implied, "x--", color=line.get_color(), label=f"{corner}: open-loop periods")
         drawn += 1
     if not drawn:
         raise SystemExit(f"no cdc run under {spec}")

@@ -49,7 +49,8 @@ Every figure is from a schematic run with the kit's ngspice models; nothing is d
 yet. Run: the whole `signoff run` of CI (`.ci/run`) on a clean clone, 2026-12-22, verdict SIGNOFF
 OPEN (the open items are the parts not built yet); its logs are under build/signoff/bbpll_cdc/.
 Single-bench runs of that day (`signoff sim signoff/bbpll_cdc.toml BENCH --corner C`) gave the same
-figures. Corners: tt (0.9 V, 27 C), slow_cold (ss, 0.8 V,
+figures for cdc at slow_cold and fast_hot, periods, match and startup; a single-bench cdc run at
+tt was started before the rings' last edit and is not used. Corners: tt (0.9 V, 27 C), slow_cold (ss, 0.8 V,
 0 C, cap/res wcs), fast_hot (ff, 1.0 V, 70 C, cap/res bcs).
 
 | row (limit) | tt | slow_cold | fast_hot | bench |
@@ -127,7 +128,7 @@ converter with the sensor missing (DR-7, outside CI). `make lock` copies the loc
   the item stands in signoff/pending. The whole CI run took 2934 s (CI's own print), against the
   30 minutes the specification aims at. In that run `periods` took 922-1564 s a corner and
   temperature, `match` 81-195 s a sample and `startup` 108-243 s a corner.
-- **DR-7, the sensor missing** (`make open-sensor`, tt, transistors, outside CI,
+- **DR-7, the sensor missing** (`make open-sensor`, tt, schematic, outside CI,
   2026-12-22): only a 1 fF lead stub on the pad. The SCO then runs at 1.50 us against the DCO's
   2.16 us at code 0, outside its reach (the open-loop periods imply a mean of -0.70). Closed, the
   code settles into a 0011 beat: 64 ones in 128 cycles, a mean of 0.500, mid-scale, as DR-7

@@ -5,8 +5,10 @@ sg13_lv devices, analog supply 0.8 to 1.0 V, 0 to 70 C, bitstream and clock hand
 1.2 V logic supply. Status: every analog block on transistors, simulated as schematic; not drawn,
 not extracted; the loop model and the sinc2 decimator are not built yet. Every figure below names
 the run that made it; all are schematic runs: the whole `signoff run` of CI on a clean clone,
-2026-12-22 (single-bench `signoff sim` runs of that day gave the same figures, and the block bench
-bias_char its own); none comes from the model or an extracted layout.
+2026-12-22 (single-bench `signoff sim` runs of that day gave the same figures for cdc at slow_cold
+and fast_hot, periods, match and startup), and the reference current from the block bench
+bias_char at tt (2026-12-21, after the bias block's last edit); none comes from the model or an
+extracted layout.
 
 ## Pins
 
@@ -49,7 +51,7 @@ package (an estimate, not extracted), and the kit's ESD pair diodevdd_2kv / diod
 | supply shift of the implied mean, 0.8 to 1.0 V, worst of 0/27/70 C | 0.129 % FS | 0.207 % FS | 0.128 % FS | < 1 % FS | periods |
 | ring-to-ring frequency mismatch, sigma of 30 seeded samples | 0.92 % | | | < 2 % | match |
 | start-up from a 10 us ramp | 43.7 us | 66.0 us | 39.6 us | < 100 us | startup |
-| reference current (bias block output, each) | 60.2 nA | | | | bias_char |
+| reference current (bias block output, each) | 60.2 nA | | | | bias_char, 2026-12-21 |
 | ENOB, 512-cycle conversion | not built (model) | | | >= 8 bits | model |
 
 Power at slow_cold and fast_hot is printed, not judged: the power row holds at tt. No noise

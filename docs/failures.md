@@ -68,7 +68,7 @@ note says otherwise.
 - **DR-5, the whole-loop transient is slower than planned.** One closed-loop run (8 + 128 + 4 DCO
   cycles, 250-500 us of simulated time, about 165 000 time points at tt) takes 908-1323 s on one ngspice thread
   (`signoff sim signoff/bbpll_cdc.toml cdc --corner C` at slow_cold and fast_hot, 2026-12-22; 60 us
-  of a tt closed-loop deck took 167 s alone) and 1892-2105 s inside the whole CI run of that day.
+  of a tt closed-loop deck took 167 s with one other run beside it) and 1892-2105 s inside the whole CI run of that day.
   Tried: fewer saved nodes (ten vectors already); starting nearer lock (eight settling cycles
   already, the rings and latches set by .ic); options: trtol = 7 with chgtol = 1e-14 or 1e-16
   stopped with 'timestep too small' at 14-16 us (an ESD diode, the SCO's buffered output);
@@ -82,3 +82,11 @@ note says otherwise.
   locked; with the sensor missing the code beats and the DCO's mean period lies between its two
   own periods (2.63 us against 2.16 us at code 0). Fix: out of range the length is taken from the
   DCO's longer period.
+- Bench: **the periods bench timed out at fast_hot** (15 minutes, all three temperatures) when
+  run beside the cdc bench and 30 match samples, 14 simulations on 8 cores; alone it needs 8-13
+  minutes. Cause: the bench's time-out was set from a run on free cores. Fix: 40 minutes for
+  periods, 60 for cdc, 20 for match, from the runs with shared cores; in the CI run of 2026-12-22
+  periods took at most 1564 s and a closed cdc run 2105 s.
+- Bench: **a tt cdc run was started before the rings' last edit**, so its periods (DCO 2.08 us at
+  code 0 against 2.16 us now) did not belong to the committed rings. Its figures were dropped; the
+  docs take tt from the CI run.
