@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generator of the datasheet's plots (docs/*.png) from the waveforms and logs of a signoff run.
+"""Generator of the datasheet's plots (doc/*.png) from the waveforms and logs of a signoff run.
 
-    python3 docs/plots.py [SPEC_FOLDER]
+    python3 doc/plots.py [SPEC_FOLDER]
 
 SPEC_FOLDER is the `spec` folder of a whole `signoff run` (default build/signoff/bbpll_cdc/spec).
 It reads cdc/CORNER/command.log (means, closed loop and implied by the open-loop periods),

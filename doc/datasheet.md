@@ -66,7 +66,7 @@ figure is given yet: the resolution comes with the model, from .noise estimates.
 - `startup_tt.png`: a 10 us supply ramp from zero, tt: the bias block's supply current and both
   rings starting (startup bench).
 
-They are drawn by `docs/plots.py` from the run folders of a whole `signoff run`.
+They are drawn by `doc/plots.py` from the run folders of a whole `signoff run`.
 
 ![transfer](transfer.png)
 ![lock](lock_tt.png)
