@@ -9,10 +9,10 @@
 *     B     1.25 pF 1      T_sco(1.25), T_dco1, LOAD window and clipping at code 1
 *     C     1.50 pF 0      T_sco(1.50), bias-line ripple
 *     E     0.75 pF 0      sensor + pad = Cb: equal nominal loads (mismatch run figure)
-* Start: the stage outputs alternate (.ic without uic); the operating point settles the bias
+* Start: SENS high and LOAD low (.ic without uic); the operating point settles the bias
 * legs with the rings held, then the transient releases them. Periods are averaged over NCYC
 * rising edges of SCO_OUT and CLK after TSET, when the legs have settled (tau about 7 us).
-* Figures are schematic-level (estimated wire loads). Power is an open-loop estimate of the
+* Figures are schematic-level unless the pair is extracted. Power is an open-loop estimate of the
 * locked pair at 1.5 pF, from the pairs' supply powers over the same window: the DCO at code 0
 * draws half of pair E (equal nominal loads), the SCO the rest of A and C, the SCO at 1.25 pF
 * the mean of those, the DCO at code 1 the rest of B; locked at 1.5 pF the DCO is taken as
@@ -67,15 +67,11 @@ XE vde 0 irse irde sense codee soe clke osc_pair
 XLSE soe  0 cparasitic c=15f
 XLCE clke 0 cparasitic c=15f
 
-* Defined start: SCO stage 1 high, DCO stage 1 low, the other stages alternating.
-.ic v(sensa)={vdd} v(xa.xs.n2)=0 v(xa.xs.n3)={vdd} v(xa.xs.n4)=0 v(xa.xs.n5)={vdd}
-+   v(xa.xd.load)=0 v(xa.xd.n2)={vdd} v(xa.xd.n3)=0 v(xa.xd.n4)={vdd} v(xa.xd.n5)=0
-.ic v(sensb)={vdd} v(xb.xs.n2)=0 v(xb.xs.n3)={vdd} v(xb.xs.n4)=0 v(xb.xs.n5)={vdd}
-+   v(xb.xd.load)=0 v(xb.xd.n2)={vdd} v(xb.xd.n3)=0 v(xb.xd.n4)={vdd} v(xb.xd.n5)=0
-.ic v(sensc)={vdd} v(xc.xs.n2)=0 v(xc.xs.n3)={vdd} v(xc.xs.n4)=0 v(xc.xs.n5)={vdd}
-+   v(xc.xd.load)=0 v(xc.xd.n2)={vdd} v(xc.xd.n3)=0 v(xc.xd.n4)={vdd} v(xc.xd.n5)=0
-.ic v(sense)={vdd} v(xe.xs.n2)=0 v(xe.xs.n3)={vdd} v(xe.xs.n4)=0 v(xe.xs.n5)={vdd}
-+   v(xe.xd.load)=0 v(xe.xd.n2)={vdd} v(xe.xd.n3)=0 v(xe.xd.n4)={vdd} v(xe.xd.n5)=0
+* Defined start: SCO stage 1 high, DCO stage 1 low (the other stages follow in the operating point).
+.ic v(sensa)={vdd} v(xa.load)=0
+.ic v(sensb)={vdd} v(xb.load)=0
+.ic v(sensc)={vdd} v(xc.load)=0
+.ic v(sense)={vdd} v(xe.load)=0
 
 .control
 set t0 = `date +%s`
@@ -84,8 +80,8 @@ let tset = 30u
 let ncyc = 4
 let tstop = 60u
 save v(soa) v(clka) v(sob) v(clkb) v(soc) v(clkc) v(soe) v(clke)
-+ v(xa.xd.load) v(xa.xd.crb) v(xb.xd.load) v(xb.xd.n2) v(xb.xd.n5)
-+ v(irsc) v(xc.xs.vbp) v(vda) i(vda) i(vdb) i(vdc) i(vde)
++ v(xa.load) v(xa.xd.crb) v(xb.load) v(xb.xd.xr.n2) v(xb.xd.xr.n5)
++ v(irsc) v(xc.xs.xr.vbp) v(vda) i(vda) i(vdb) i(vdc) i(vde)
 tran 10n $&tstop
 let vh = v(vda)[0]/2
 let nlast = ncyc + 1
@@ -140,12 +136,12 @@ echo "power_uw = $&power_uw"
 * ---- LOAD at VSS around the CLK edge (DCO, code 0 in A, code 1 in B): LOAD below 1 mV
 let tca = ta_clka + 2*per_clka
 let tda = tca - 0.45*per_clka
-meas tran lo_a when v(xa.xd.load)=1m fall=1 td=$&tda
-meas tran hi_a when v(xa.xd.load)=1m rise=1 td=$&tca
+meas tran lo_a when v(xa.load)=1m fall=1 td=$&tda
+meas tran hi_a when v(xa.load)=1m rise=1 td=$&tca
 let tcb = ta_clkb + 2*per_clkb
 let tdb = tcb - 0.45*per_clkb
-meas tran lo_b when v(xb.xd.load)=1m fall=1 td=$&tdb
-meas tran hi_b when v(xb.xd.load)=1m rise=1 td=$&tcb
+meas tran lo_b when v(xb.load)=1m fall=1 td=$&tdb
+meas tran hi_b when v(xb.load)=1m rise=1 td=$&tcb
 let wb0 = 1e9*(tca - lo_a)
 let wa0 = 1e9*(hi_a - tca)
 let wb1 = 1e9*(tcb - lo_b)
@@ -171,14 +167,14 @@ echo "crb_min_mv = $&crb_min_mv"
 
 * ---- clipping at the largest load (DCO code 1, pair B): after stage 2 trips (N2 rises),
 * the rest of the ring (until N5 falls and stage 1 turns) against LOAD's time to VSS (1 mV)
-meas tran ttrip when v(xb.xd.n2)=$&vh rise=1 td=$&tdb
-meas tran tturn when v(xb.xd.n5)=$&vh fall=1 td=$&ttrip
+meas tran ttrip when v(xb.xd.xr.n2)=$&vh rise=1 td=$&tdb
+meas tran tturn when v(xb.xd.xr.n5)=$&vh fall=1 td=$&ttrip
 let clip_ratio = (tturn - ttrip)/(lo_b - ttrip)
 echo "clip_ratio = $&clip_ratio"
 
 * ---- ripple of the SCO's bias lines (pair C), a cycle-scale measure of the turn-on kicks
 meas tran vbn_pp pp v(irsc) from=$&tset to=$&tstop
-meas tran vbp_pp pp v(xc.xs.vbp) from=$&tset to=$&tstop
+meas tran vbp_pp pp v(xc.xs.xr.vbp) from=$&tset to=$&tstop
 let vbn_ripple_mv = vbn_pp*1e3
 let vbp_ripple_mv = vbp_pp*1e3
 echo "vbn_ripple_mv = $&vbn_ripple_mv"

@@ -1,143 +1,36 @@
-* dco: digitally controlled oscillator of the BBPLL CDC (IHP SG13G2, sg13_lv, VDDA 0.8-1.0 V, 0-70 C).
-*
-* Ports: VDDA, VSS; IREF (reference current sunk here, from the bias block's PMOS mirror);
-* CODE (the phase detector's Q at VDDA levels: 1 = Cr in, DCO slower); CLK (squared ring output
-* to the phase detector's clock and the CLK level shifter).
-*
-* The SCO's ring, legs, finisher and buffer (sco.sp), device for device: keep them equal.
-* Stage 1 drives LOAD, which carries a replica of the pad's ESD pair, the base MIM Cb and the
-* reference MIM Cr, whose bottom plate CRB an NMOS switch ties to VSS when CODE = 1.
-* CODE window: CLK rises d3 + buffer after stage 2's trip, while the finisher holds LOAD at VSS
-* (within 1 mV from about 100 ns after the trip until N5 turns stage 1 round); the phase detector
-* takes CLK's rising edge and CODE moves right after it, so Cr is switched with LOAD at VSS: no
-* charge is shared with the ramp. Open loop, ring_char measures 69-200 ns before and 220-237 ns
-* after the edge over the three corners and both codes (59 ns before at ss, 70 C, 0.8 V). At
-* code 0 CRB floats; the switch's leakage lets it settle a little below VSS (27 mV at ff, 70 C,
-* 1.0 V), where the switch's own reverse conduction balances it; the charge that this shares
-* when the switch closes goes to the finisher, not into a ramp.
-.subckt dco VDDA VSS IREF CODE CLK
-*
-* ---- bias legs, this ring's own (DR-6): IREF -> VBN (the IREF node); NMOS leg -> PMOS diode -> VBP
-* NMOS diode: 12 x 1.25u/10u in series, W/L 1/96: 60 nA is 5.8 uA/sq, gm/I 10/V at tt, 27 C
-* (11/V at ss, 0 C). Weight 1 (every stage current copies it): 150 um2, sigma(VT) 0.32 mV.
-XND1  IREF IREF ND1  VSS sg13_lv_nmos w=1.25u l=10u
-XND2  ND1  IREF ND2  VSS sg13_lv_nmos w=1.25u l=10u
-XND3  ND2  IREF ND3  VSS sg13_lv_nmos w=1.25u l=10u
-XND4  ND3  IREF ND4  VSS sg13_lv_nmos w=1.25u l=10u
-XND5  ND4  IREF ND5  VSS sg13_lv_nmos w=1.25u l=10u
-XND6  ND5  IREF ND6  VSS sg13_lv_nmos w=1.25u l=10u
-XND7  ND6  IREF ND7  VSS sg13_lv_nmos w=1.25u l=10u
-XND8  ND7  IREF ND8  VSS sg13_lv_nmos w=1.25u l=10u
-XND9  ND8  IREF ND9  VSS sg13_lv_nmos w=1.25u l=10u
-XND10 ND9  IREF ND10 VSS sg13_lv_nmos w=1.25u l=10u
-XND11 ND10 IREF ND11 VSS sg13_lv_nmos w=1.25u l=10u
-XND12 ND11 IREF VSS  VSS sg13_lv_nmos w=1.25u l=10u
-* NMOS mirror leg: the diode's twin (1:1, its units interleaved with the diode's), 60 nA into
-* the PMOS diode. Weight 0.5 (the PMOS starving devices).
-XNL1  VBP  IREF NL1  VSS sg13_lv_nmos w=1.25u l=10u
-XNL2  NL1  IREF NL2  VSS sg13_lv_nmos w=1.25u l=10u
-XNL3  NL2  IREF NL3  VSS sg13_lv_nmos w=1.25u l=10u
-XNL4  NL3  IREF NL4  VSS sg13_lv_nmos w=1.25u l=10u
-XNL5  NL4  IREF NL5  VSS sg13_lv_nmos w=1.25u l=10u
-XNL6  NL5  IREF NL6  VSS sg13_lv_nmos w=1.25u l=10u
-XNL7  NL6  IREF NL7  VSS sg13_lv_nmos w=1.25u l=10u
-XNL8  NL7  IREF NL8  VSS sg13_lv_nmos w=1.25u l=10u
-XNL9  NL8  IREF NL9  VSS sg13_lv_nmos w=1.25u l=10u
-XNL10 NL9  IREF NL10 VSS sg13_lv_nmos w=1.25u l=10u
-XNL11 NL10 IREF NL11 VSS sg13_lv_nmos w=1.25u l=10u
-XNL12 NL11 IREF VSS  VSS sg13_lv_nmos w=1.25u l=10u
-* PMOS diode: 4 x 1.55u/10u in series, W/L 0.039: 60 nA is 1.55 uA/sq, gm/I 10/V at tt.
-* Weight 0.5: 62 um2, sigma(VT) 0.28 mV.
-XPD1 PD1 VBP VDDA VDDA sg13_lv_pmos w=1.55u l=10u
-XPD2 PD2 VBP PD1  VDDA sg13_lv_pmos w=1.55u l=10u
-XPD3 PD3 VBP PD2  VDDA sg13_lv_pmos w=1.55u l=10u
-XPD4 VBP VBP PD3  VDDA sg13_lv_pmos w=1.55u l=10u
-* MOS decoupling, 1 pF on VBN (beside 3 pF of leg gates) and 2 pF on VBP: tau = C/gm about 8 us.
-* A stage's turn-on moves its starving gate's channel charge (10-20 fC for stage 1), so the
-* lines ripple 5-14 mV (ring_char); more cap lowers that only as 1/C and slows the legs. The
-* finisher keeps the period affine with this ripple, and no line is shared with the DCO.
-XCN VSS  IREF VSS  VSS  sg13_lv_nmos w=10u l=10u
-XCP VDDA VBP  VDDA VDDA sg13_lv_pmos w=10u l=10u m=2
-*
-* ---- ring
-* Stage 1 (loaded), I_L = 18 x IREF, 1.08 uA at tt. Starving: PMOS 7.0u/10u (W/L 18x the PMOS
-* diode's; 70 um2, sigma(VT) 0.26 mV), NMOS 1.875u/10u (18x; 19 um2, 0.9 mV): each ramp is about
-* 0.3 of T at 1.25 pF. Inverter devices 4u/0.5u and 2u/0.5u: they only pass I_L.
-X1 VDDA VSS VBP IREF N5 LOAD starved_inv wps=7.0u lps=10u wpi=4u lpi=0.5u wni=2u lni=0.5u wns=1.875u lns=10u
-* Rail finisher (see above): NMOS pair to VSS while N5 and N2 are high, PMOS pair to VDDA while
-* both are low; about 5 kohm, so the node is within 1 mV of the rail about 50 ns after the trip.
-* That time does not scale with IREF while the ring's delays do: with half the width the
-* CODE window before CLK fell to 20 ns at IREF = 130 nA.
-XFN1 LOAD N5 FN   VSS  sg13_lv_nmos w=2u l=0.3u
-XFN2 FN   N2 VSS  VSS  sg13_lv_nmos w=2u l=0.3u
-XFP1 LOAD N5 FP   VDDA sg13_lv_pmos w=4u l=0.3u
-XFP2 FP   N2 VDDA VDDA sg13_lv_pmos w=4u l=0.3u
-* Stage 2 reads the 0.5-0.8 V/us ramp (1 mV of threshold is 1-2 ns of period). Starved at
-* 10.8 x IREF (0.65 uA) with only stage 3 and the finisher as load, so its output outruns its
-* input (at 3.6 x IREF the transfer bent by 0.3 % FS). Inverter devices 0.6u/6u: weak, so their
-* thresholds meet and the crowbar window through which the ramp passes closes (stage 2 drew
-* 2.6x less than with 2 um-wide inputs); 3.6 um2 each, sigma(VT) 2.0 mV (NMOS), 1.2 mV (PMOS).
-X2 VDDA VSS VBP IREF LOAD N2 starved_inv wps=4.2u lps=10u wpi=0.6u lpi=6u wni=0.6u lni=6u wns=1.125u lns=10u
-* Stages 3-5: PMOS starving 1.4u/10u (3.6 x IREF, 0.22 uA; 14 um2, 0.6 mV), NMOS 0.42u/10u
-* (4.0 x IREF; 4.2 um2, 1.9 mV): with L at the kit's 10 um limit their area follows W/L; each
-* transition weighs about 0.07. Inverter devices 1u/2u (NMOS) and 1u/1u (PMOS) read 2-5 V/us
-* edges. One 37.5 fF MIM unit per node sets the rest of the period and tracks Cb and Cr over the
-* cap corners, so the CODE window and the clipping ratio hold at cap wcs.
-X3 VDDA VSS VBP IREF N2 N3 starved_inv wps=1.4u lps=10u wpi=1u lpi=1u wni=1u lni=2u wns=0.42u lns=10u
-X4 VDDA VSS VBP IREF N3 N4 starved_inv wps=1.4u lps=10u wpi=1u lpi=1u wni=1u lni=2u wns=0.42u lns=10u
-X5 VDDA VSS VBP IREF N4 N5 starved_inv wps=1.4u lps=10u wpi=1u lpi=1u wni=1u lni=2u wns=0.42u lns=10u
-XC3 N3 VSS cap_cmim w=5u l=5u
-XC4 N4 VSS cap_cmim w=5u l=5u
-XC5 N5 VSS cap_cmim w=5u l=5u
-*
-* ---- loads of stage 1 (LOAD)
-* Replica of the pad's ESD pair (the sensor pad carries the same two diodes).
-XEP VDDA LOAD VSS diodevdd_2kv
-XEN VDDA LOAD VSS diodevss_2kv
-* Cb = 9 and Cr = 10 equal MIM units of 8.6u x 8.6u (111 fF typical): Cb 1.00 pF, Cr 1.11 pF,
-* first cut for a 1 % sigma (architecture). Equal units make Cr/Cb a ratio of counts; they are
-* drawn as one interleaved array with dummies. Top plates on LOAD; Cr's bottom plate is CRB.
-XCB1  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCB2  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCB3  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCB4  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCB5  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCB6  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCB7  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCB8  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCB9  LOAD VSS cap_cmim w=8.6u l=8.6u
-XCR1  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR2  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR3  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR4  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR5  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR6  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR7  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR8  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR9  LOAD CRB cap_cmim w=8.6u l=8.6u
-XCR10 LOAD CRB cap_cmim w=8.6u l=8.6u
-* Cr switch 1u/0.13u: 2.2 kohm at ss, 0 C, 0.8 V (5 ns with Cr); 0.9 nA off at ff, 70 C, 1.0 V.
-* The kit's short devices leak least here (1u/0.5u leaks 7x more); 2u/0.2u left CRB at -69 mV.
-* The SCO carries the same device, off, on SENS.
-XSW CRB CSW VSS VSS sg13_lv_nmos w=1u l=0.13u
-* CODE buffer: two small inverters, so the switch gate has its own fast edge whatever drives CODE.
-XCIP CODEB CODE  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XCIN CODEB CODE  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XCSP CSW   CODEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XCSN CSW   CODEB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-* Estimated wire loads (kit parasitic capacitor; dropped once osc_pair is drawn): LOAD to the
-* MIM array (about 100 um), Cr's bottom plate (plate to substrate and the run to the switch).
-XWL LOAD VSS cparasitic c=15f
-XWB CRB  VSS cparasitic c=8f
-*
-* ---- squaring buffer from N3, the SCO's (N3 falls while LOAD rests at VSS; CLK rises then)
-* Two starved stages at the rest stages' current take N3's slow edge (their crowbar is bounded
-* by their starving current), then a small short-channel inverter gives a fast edge. The 33 fF
-* MIM on B1 delays the edge by 35-70 ns (scaling with 1/IREF like the ring), which centres it in
-* the window while LOAD rests at VSS (the phase detector's clock-to-Q comes off the later side).
-XB1  VDDA VSS VBP IREF N3 B1 starved_inv wps=1.4u lps=10u wpi=0.5u lpi=0.5u wni=0.5u lni=0.5u wns=0.42u lns=10u
-XBC  B1 VSS cap_cmim w=4.7u l=4.7u
-XB2  VDDA VSS VBP IREF B1 B2 starved_inv wps=1.4u lps=10u wpi=0.5u lpi=0.5u wni=0.5u lni=0.5u wns=0.42u lns=10u
-XB3P CLK B2 VDDA VDDA sg13_lv_pmos w=1u   l=0.13u
-XB3N CLK B2 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+* dco: digitally controlled oscillator of the BBPLL CDC.
+* Ports: VDDA VSS IREF (from the bias block's IREF_D) CODE (1 = Cr in, slower) LOAD (stage 1's
+*        node, brought out so that start state and probes name it at the pair's level) CLK
+* The matched ring (ring.sp) with LOAD as its stage-1 node, loaded by a replica of the pad's ESD
+* pair, the base MIM Cb and the reference MIM Cr whose bottom plate CRB a switch ties to VSS at
+* CODE = 1.  The code moves right after CLK rises, while LOAD rests at VSS (datasheet: windows).
+* Include starved_inv.sp and ring.sp first.
+.subckt dco VDDA VSS IREF CODE LOAD CLK
+XR    VDDA VSS  IREF LOAD CLK ring
+XEP   VDDA LOAD VSS  diodevdd_2kv                      $ replica of the sensor pad's ESD pair
+XEN   VDDA LOAD VSS  diodevss_2kv
+XCB1  LOAD VSS  cap_cmim w=8.6u l=8.6u                 $ Cb: 9 units of 111 fF = 1.00 pF
+XCB2  LOAD VSS  cap_cmim w=8.6u l=8.6u
+XCB3  LOAD VSS  cap_cmim w=8.6u l=8.6u
+XCB4  LOAD VSS  cap_cmim w=8.6u l=8.6u
+XCB5  LOAD VSS  cap_cmim w=8.6u l=8.6u
+XCB6  LOAD VSS  cap_cmim w=8.6u l=8.6u
+XCB7  LOAD VSS  cap_cmim w=8.6u l=8.6u
+XCB8  LOAD VSS  cap_cmim w=8.6u l=8.6u
+XCB9  LOAD VSS  cap_cmim w=8.6u l=8.6u
+XCR1  LOAD CRB  cap_cmim w=8.6u l=8.6u                 $ Cr: 10 units = 1.11 pF, a ratio of counts to Cb
+XCR2  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR3  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR4  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR5  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR6  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR7  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR8  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR9  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR10 LOAD CRB  cap_cmim w=8.6u l=8.6u
+XSW   CRB  CSW  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u  $ Cr switch: 2.2 kohm at slow_cold, least leak
+XCIP  CODEB CODE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ code buffer: the switch gate's own fast edge
+XCIN  CODEB CODE VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XCSP  CSW  CODEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XCSN  CSW  CODEB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 .ends dco
