@@ -1,23 +1,33 @@
-pd characterisation: clock-to-Q, setup, hold, regeneration time constant, power
+pd characterisation: clock-to-Q, setup, hold, regeneration, falling-edge non-overlap, power
 * D and CK come through inverters of kit devices (as the rings' squaring buffers drive them),
-* fed by 5 ns ramps (pin edges ~1.5-2.5 ns, 10-90%); D and CK also carry the level shifters that tap them at the top level.
-* Q carries its real loads: the DCO's CODE buffer (a small inverter), a level shifter and 20 fF.
-* Only the cell's own supply VPD is measured for power.
-* ngspice control syntax: comparisons are written gt/lt/le ('>' would redirect output), and
-* the largest steps are odd values (19.37 ps ...): a round step against the bisected edge times
-* can leave ngspice a 1e-23 s step before a breakpoint ('timestep too small').
+* fed by 5 ns ramps (pin edges ~1.5-2.5 ns, 10-90%); D and CK also carry the level shifters that
+* tap them at the top level.  Q carries its real loads: the DCO's code buffer (a small inverter),
+* a level shifter and 20 fF.  Only the cell's own supply VPD is measured for power.
+* ngspice control syntax: comparisons are written gt/lt/le ('>' would redirect output); largest
+* steps are odd values (19.37 ps ...) so that no step lands a hair before a source's breakpoint.
+* Every transient is checked to have reached its end (sim_failures counts those that did not:
+* a stopped run leaves the measures of the run before it).
+* Start state: both latches hold 0 (.ic on QM/QMB and QS/QSB, held during the operating point).
 * Timing runs use a 25 ns clock (the flip-flop is static; edges and loads are as in use): the
 * first edge sets Q, D moves, the second edge is timed.  Setup and hold are the D-to-CK offsets
 * (at the pins, 50% levels) where clock-to-Q has grown by 10%, worst of both polarities.
-* Regeneration: the D edge is bisected onto the metastable offset (clock high 200 ns), then
-* clock-to-Q is read 10, 1 and 0.1 ps from it: tau_ns = its growth over the two decades / ln 100,
-* tau_a_ns and tau_b_ns the single decades (they agree within a few % where the exponential
-* holds); tcq_meta_ns is the 0.1 ps case, n_tau_50ns = (50 ns - tcq_meta) / tau, the time
-* constants left in the 50 ns window.
+* Regeneration: the D edge is bisected onto the metastable offset (24 steps, within 0.1 fs; clock
+* high 200 ns), then clock-to-Q is read 1, 0.1 and 0.01 ps from it: tau_ns = its growth over the
+* two decades / ln 100, tau_a_ns and tau_b_ns the single decades; tau_w_ns is read from the
+* closest run's waveform, the time |QM - QMB| takes from 20 to 200 mV / ln 10.  tcq_meta_ns is
+* the 0.01 ps case, n_tau_50ns = (50 ns - tcq_meta) / tau, the time constants left in the 50 ns
+* window.  (abstol is left at its default there: 1e-15 A stopped runs at the sources'
+* breakpoints with 'timestep too small'.)
+* Non-overlap at the falling CK edge, with D high (the master's set gate SM opens) and with D low
+* (its reset gate RM opens): from the slave's gate that was low (SS or RS) rising through VDDA/2,
+* so no longer passing, to the master's gate falling through VDDA/2, so passing:
+* nonoverlap_ns (the smaller of the two), nonoverlap_ok = 1 when positive; ckb_delay_ns is CK
+* falling to CKB rising (50%).
 * The power run uses the real 400 kHz clock with Q toggling every cycle (the worst activity).
 * Figures: tcq_ns, tcq_rise_ns, tcq_fall_ns, setup_ns, hold_ns, tau_ns, tau_a_ns, tau_b_ns,
-* tcq_meta_ns, n_tau_50ns, power_uw, idle_na (the cell's supply current between edges),
-* ck_edge_ns and d_edge_ns (the input edges, 10-90%).
+* tau_w_ns, tcq_meta_ns, n_tau_50ns, nonoverlap_ns, nonoverlap_ok, ckb_delay_ns, power_uw,
+* idle_na (the cell's supply current between edges), ck_edge_ns and d_edge_ns (the input edges,
+* 10-90%), sim_failures.
 .include ../spice/pd.sp
 .include ../spice/lshift.sp
 
@@ -40,15 +50,15 @@ XDUT vpd 0 d ck q qb pd
 XLD  vdrv vdd1 0 d  lsd  lshift inv=0   ; SCO range-flag shifter on D
 XLC  vdrv vdd1 0 ck lsc  lshift inv=1   ; clock shifter on CK
 XLQ  vdrv vdd1 0 q  lsq  lshift inv=0   ; code shifter on Q
-XBN  cb  q   0    0    sg13_lv_nmos w=0.30u l=0.13u  ; DCO CODE buffer input
+XBN  cb  q   0    0    sg13_lv_nmos w=0.30u l=0.13u  ; DCO code buffer input
 XBP  cb  q   vdrv vdrv sg13_lv_pmos w=0.60u l=0.13u
 XWQ  q  0 cparasitic c=20f
 XWQB qb 0 cparasitic c=2f
 XWD  d  0 cparasitic c=5f
 XWC  ck 0 cparasitic c=5f
 
-* the output latch starts from a defined state (Q = 0); the first clock edge then samples D = 0
-.ic v(xdut.qi)=0 v(xdut.qbi)={va}
+* both latches start at 0 (Q = 0); the first clock edge then samples D = 0
+.ic v(xdut.qm)=0 v(xdut.qmb)={va} v(xdut.qs)=0 v(xdut.qsb)={va}
 .option method=gear reltol=1e-4
 
 .control
@@ -62,6 +72,8 @@ let vsup = $vs
 let vhalf = vsup/2
 set vh = "$&vhalf"
 echo supply $vs V
+let sim_failures = 0
+let w_tend = 0
 let w_ok = 0
 let lo = 0
 let hi = 0
@@ -71,11 +83,10 @@ let tds = 0
 let pws = 0
 let w_su = 0
 let w_ho = 0
-let w_tq0 = 0
-let w_tq1 = 0
 let tau_ns = 0
 let tau_a_ns = 0
 let tau_b_ns = 0
+let tau_w_ns = 0
 let n_tau_50ns = 0
 let eps = 0
 let k = 0
@@ -84,6 +95,9 @@ let power_uw = 0
 let ck_edge_ns = 0
 let d_edge_ns = 0
 let idle_na = 0
+let nonoverlap_ns = 0
+let nonoverlap_ok = 0
+let ckb_delay_ns = 0
 
 * ---- timing runs: CK rises at ~5 ns and ~30 ns (source), falls at ~20 ns and ~45 ns
 let tcke = 30e-9
@@ -106,6 +120,10 @@ while npol lt 2
   set tdx = "$&tds"
   alter @vds[pulse] = [ $v1 $v2 $tdx 5n 5n 1u 10u ]
   tran 5p 44n 0 19.37p
+  let w_tend = time[length(time)-1]
+  if w_tend lt 43.9e-9
+    let sim_failures = sim_failures + 1
+  end
   meas tran w_qe find v(q) at=43n
   if npol = 0
     let w_ok = w_qe gt vhalf
@@ -146,6 +164,10 @@ while npol lt 2
     set tdx = "$&tds"
     alter @vds[pulse] = [ $v1 $v2 $tdx 5n 5n 1u 10u ]
     tran 5p 44n 0 19.37p
+    let w_tend = time[length(time)-1]
+    if w_tend lt 43.9e-9
+      let sim_failures = sim_failures + 1
+    end
     meas tran w_qe find v(q) at=43n
     if npol = 0
       let w_ok = w_qe gt vhalf
@@ -170,6 +192,10 @@ while npol lt 2
   set tdx = "$&tds"
   alter @vds[pulse] = [ $v1 $v2 $tdx 5n 5n 1u 10u ]
   tran 5p 44n 0 19.37p
+  let w_tend = time[length(time)-1]
+  if w_tend lt 43.9e-9
+    let sim_failures = sim_failures + 1
+  end
   meas tran w_tck when v(ck)=$vh rise=1 from=25n
   meas tran w_td when v(d)=$vh cross=1 from=21n
   let w_su = w_tck - w_td
@@ -189,6 +215,10 @@ while npol lt 2
     set pwx = "$&pws"
     alter @vds[pulse] = [ $v1 $v2 20n 5n 5n $pwx 10u ]
     tran 5p 44n 0 19.37p
+    let w_tend = time[length(time)-1]
+    if w_tend lt 43.9e-9
+      let sim_failures = sim_failures + 1
+    end
     meas tran w_qe find v(q) at=43n
     if npol = 0
       let w_ok = w_qe gt vhalf
@@ -212,6 +242,10 @@ while npol lt 2
   set pwx = "$&pws"
   alter @vds[pulse] = [ $v1 $v2 20n 5n 5n $pwx 10u ]
   tran 5p 44n 0 19.37p
+  let w_tend = time[length(time)-1]
+  if w_tend lt 43.9e-9
+    let sim_failures = sim_failures + 1
+  end
   meas tran w_tck when v(ck)=$vh rise=1 from=25n
   meas tran w_td when v(d)=$vh cross=1 from=26n
   let w_ho = w_td - w_tck
@@ -222,23 +256,64 @@ while npol lt 2
   let npol = npol + 1
 end
 
-* ---- regeneration: no first edge (the .ic holds Q = 0 and the master follows D = 0); CK
-*      rises at ~20 ns and stays high; D rises near it.  Tighter tolerances here, so the
-*      bisection gets within ~1e-14 s of the metastable offset (the numerical floor); the
-*      clock-to-Q is then taken 10, 1 and 0.1 ps before that offset, where it grows by
-*      tau*ln(10) a decade.
-option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* ---- non-overlap at the falling edges (pins: CK falls at ~20 ns and ~45 ns).  D rises at
+*      ~2 ns and falls at ~27 ns, so the master holds 1 when CK falls at ~20 ns (D high: SM
+*      opens, SS was low) and 0 when it falls at ~45 ns (D low: RM opens, RS was low).
+alter @vds[pulse] = [ $vs 0 0.5n 3n 3n 22n 100n ]
+tran 5p 52n 0 19.37p
+let w_tend = time[length(time)-1]
+if w_tend lt 51.9e-9
+  let sim_failures = sim_failures + 1
+end
+meas tran w_q1 find v(q) at=19n
+meas tran w_q2 find v(q) at=44n
+if w_q1 lt vhalf
+  echo error: non-overlap run: Q did not take D = 1
+end
+if w_q2 gt vhalf
+  echo error: non-overlap run: Q did not take D = 0
+end
+meas tran w_ck1 when v(ck)=$vh fall=1 from=15n
+meas tran w_cb1 when v(xdut.ckb)=$vh rise=1 from=15n
+meas tran w_ss1 when v(xdut.ss)=$vh rise=1 from=15n
+meas tran w_sm1 when v(xdut.sm)=$vh fall=1 from=15n
+meas tran w_ck2 when v(ck)=$vh fall=1 from=40n
+meas tran w_cb2 when v(xdut.ckb)=$vh rise=1 from=40n
+meas tran w_rs2 when v(xdut.rs)=$vh rise=1 from=40n
+meas tran w_rm2 when v(xdut.rm)=$vh fall=1 from=40n
+let w_no1 = w_sm1 - w_ss1
+let w_no2 = w_rm2 - w_rs2
+let nonoverlap_ns = 1e9*w_no1
+if w_no2 lt w_no1
+  let nonoverlap_ns = 1e9*w_no2
+end
+let nonoverlap_ok = nonoverlap_ns gt 0
+let ckb_delay_ns = 1e9*(w_cb1 - w_ck1)
+if (w_cb2 - w_ck2) gt (w_cb1 - w_ck1)
+  let ckb_delay_ns = 1e9*(w_cb2 - w_ck2)
+end
+destroy all
+
+* ---- regeneration: no first edge (the .ic holds both latches at 0, the master follows D = 0);
+*      CK rises at ~20 ns and stays high; D rises near it.  Tighter tolerances here, so the
+*      bisection gets within ~0.1 fs of the metastable offset; clock-to-Q is then taken 1, 0.1
+*      and 0.01 ps before that offset, where it grows by tau*ln(10) a decade.
+option reltol=1e-6 vntol=1e-9
 alter @vcks[pulse] = [ $vs 0 20n 5n 5n 200n 1u ]
 let tcke = 20e-9
 let lo = -1e-9
 let hi = 2e-9
 let it = 0
-while it lt 22
+while it lt 24
   let mid = (lo + hi)/2
   let tds = tcke - mid
   set tdx = "$&tds"
   alter @vds[pulse] = [ $vs 0 $tdx 5n 5n 2u 10u ]
-  tran 5p 60n 0 9.37p
+  tran 5p 60n 0 97.3p
+  let w_tend = time[length(time)-1]
+  if w_tend lt 59.9e-9
+    let sim_failures = sim_failures + 1
+  end
   meas tran w_qe find v(q) at=59n
   if w_qe gt vhalf
     let hi = mid
@@ -250,12 +325,16 @@ while it lt 22
 end
 let tcqm = vector(3)
 let k = 0
-let eps = 1e-11
+let eps = 1e-12
 while k lt 3
   let tds = tcke - hi - eps
   set tdx = "$&tds"
   alter @vds[pulse] = [ $vs 0 $tdx 5n 5n 2u 10u ]
-  tran 5p 60n 0 9.37p
+  tran 5p 60n 0 97.3p
+  let w_tend = time[length(time)-1]
+  if w_tend lt 59.9e-9
+    let sim_failures = sim_failures + 1
+  end
   meas tran w_qe find v(q) at=59n
   if w_qe lt vhalf
     echo error: no capture near the metastable offset
@@ -263,6 +342,17 @@ while k lt 3
   meas tran w_tck when v(ck)=$vh rise=1
   meas tran w_tq when v(q)=$vh rise=1
   let tcqm[k] = w_tq - w_tck
+  if k = 2
+    * the master's own growth: |QM - QMB| from 20 to 200 mV, after its smallest value
+    let w_dqm = abs(v(xdut.qm) - v(xdut.qmb))
+    set tf1 = "$&w_tck"
+    set tf2 = "$&w_tq"
+    meas tran w_tmin min_at w_dqm from=$tf1 to=$tf2
+    set tf3 = "$&w_tmin"
+    meas tran w_t20 when w_dqm=0.02 rise=1 from=$tf3
+    meas tran w_t200 when w_dqm=0.2 rise=1 from=$tf3
+    let tau_w_ns = 1e9*(w_t200 - w_t20)/ln(10)
+  end
   destroy all
   let eps = eps/10
   let k = k + 1
@@ -272,12 +362,16 @@ let tau_b_ns = 1e9*(tcqm[2] - tcqm[1])/ln(10)
 let tau_ns = 1e9*(tcqm[2] - tcqm[0])/ln(100)
 let tcq_meta_ns = 1e9*tcqm[2]
 let n_tau_50ns = (50 - tcq_meta_ns)/tau_ns
-option reltol=1e-4 vntol=1e-6 abstol=1e-12
+option reltol=1e-4 vntol=1e-6
 
 * ---- power at 400 kHz, Q toggling every cycle (D at 200 kHz between clock edges)
 alter @vcks[pulse] = [ $vs 0 100n 5n 5n 1.245u 2.5u ]
 alter @vds[pulse] = [ $vs 0 1.35u 5n 5n 2.495u 5u ]
 tran 50p 12.7u 0 0.973n
+let w_tend = time[length(time)-1]
+if w_tend lt 12.69e-6
+  let sim_failures = sim_failures + 1
+end
 meas tran w_ipd avg i(vpd) from=2.6u to=12.6u
 meas tran w_ilk avg i(vpd) from=2.0u to=2.3u
 let power_uw = -1e6*w_ipd*vsup
@@ -290,6 +384,7 @@ let tcq_fall_ns = tcqn[1]*1e9
 let setup_ns = setw*1e9
 let hold_ns = holdw*1e9
 print tcq_ns tcq_rise_ns tcq_fall_ns setup_ns hold_ns ck_edge_ns d_edge_ns
-print tau_ns tau_a_ns tau_b_ns tcq_meta_ns n_tau_50ns power_uw idle_na
+print tau_ns tau_a_ns tau_b_ns tau_w_ns tcq_meta_ns n_tau_50ns
+print nonoverlap_ns nonoverlap_ok ckb_delay_ns power_uw idle_na sim_failures
 .endc
 .end
