@@ -3,6 +3,8 @@ bias characterisation: PTAT reference with its two outputs on ring-leg diodes
 * Each output drives a ring leg's stand-in, an NMOS diode w=0.5u l=10u, through an ammeter, with
 * the 10 fF of wire that cdc.sp estimates.  Figures, all from this run at its corner:
 *   iref_s_na, iref_d_na    settled output currents after the ramp (transient)
+*   iref_match_pct          (IREF_S - IREF_D) / IREF_D of those, in %: the outputs' systematic match
+*                           (the corner models carry no mismatch; the match bench samples that)
 *   iref_s_op_na            the same from .op (a check that .op finds the running state)
 *   power_uw                core power (supply current less the two output currents) x VDDA,
 *                           the mean of the last 50 us of the transient
@@ -114,12 +116,13 @@ let n = length(time) - 1
 let ifin = i(vms)[n]
 let iref_s_na = i(vms)[n] * 1e9
 let iref_d_na = i(vmd)[n] * 1e9
+let iref_match_pct = 100 * (i(vms)[n] - i(vmd)[n]) / i(vmd)[n]
 let late = time ge 150u
 let p_core = (-i(vdd) - i(vms) - i(vmd)) * v(vdda)
 let power_uw = mean(p_core * late) / mean(late) * 1e6
 let i_startup_na = (abs(@n.xdut.xms1.nsg13_lv_pmos[ids][n]) + abs(@n.xdut.xms2.nsg13_lv_pmos[ids][n])) * 1e9
 let outside = abs(i(vms) - ifin) gt 0.1 * abs(ifin)
 let t_start_us = vecmax(time * outside) * 1e6
-print iref_s_na iref_d_na power_uw i_startup_na t_start_us
+print iref_s_na iref_d_na iref_match_pct power_uw i_startup_na t_start_us
 .endc
 .end

@@ -25,6 +25,7 @@ XDIG vddd 0 bs clk sco digital_load
 set wall0 = `date +%s`
 save time v(vdda) i(vbias) v(xdut.sco_a) v(xdut.clk_a)
 tran 5n 105u 0 20n uic
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata start.txt v(vdda) i(vbias) v(xdut.sco_a) v(xdut.clk_a)
