@@ -3,8 +3,10 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/bbpll_cdc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS    ?= 4
+CROSSINGS := ss_hot_hi ff_cold_hi ff_hot_lo ss_cold_bcs ff_hot_wcs sf_tt fs_tt
 
-.PHONY: all setup test pytest signoff main open-sensor lock clean
+.PHONY: all setup test pytest signoff main open-sensor detuned-lock contributors crossings lock layout layout-osc_pair layout-pd clean
 
 all:
 	@echo "nothing to build yet: the analog blocks are SPICE sources, simulated as they are"
@@ -19,7 +21,7 @@ test: pytest signoff
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 ## the main job: the whole circuit converting at the typical corner (1.0, 1.25, 1.5 pF)
@@ -29,6 +31,58 @@ main: setup
 ## DR-7, outside CI: the whole circuit at the typical corner with the sensor missing
 open-sensor: setup
 	$(SIGNOFF) sim $(CONFIG) open_sensor --corner tt
+
+## the drawn blocks, GDS under build/ only (both configurations and every whole-circuit bench read them)
+## the drawn ring pair: build/layout/osc_pair.gds and the project's extracted netlist beside it,
+## from layout/osc_pair.tcl with the kit's Magic generators (about 2 s; signoff/osc_pair.toml reads both)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: layout-osc_pair layout-pd
+
+layout-osc_pair:
+	@mkdir -p build/layout
+	@rm -f build/layout/osc_pair.gds build/layout/osc_pair_extracted.spice
+	OSC_PAIR_GDS=build/layout/osc_pair.gds timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_pair.tcl \
+	  < /dev/null > build/layout/osc_pair.log 2>&1
+	@if grep -q '^ERROR' build/layout/osc_pair.log || [ ! -s build/layout/osc_pair_extracted.spice ]; then \
+	  grep -A8 '^ERROR' build/layout/osc_pair.log; echo "layout-osc_pair: see build/layout/osc_pair.log"; exit 1; fi
+	@grep '^osc_pair:' build/layout/osc_pair.log
+
+## the drawn phase detector: build/layout/pd.gds from layout/pd.tcl with the kit's Magic
+## generators (about 1 s; signoff/pd.toml reads it)
+layout-pd:
+	@mkdir -p build/layout
+	@rm -f build/layout/pd.gds
+	PD_GDS=build/layout/pd.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/pd.tcl \
+	  < /dev/null > build/layout/pd.log 2>&1
+	@if grep -q '^ERROR' build/layout/pd.log || [ ! -s build/layout/pd.gds ]; then \
+	  grep -A8 '^ERROR' build/layout/pd.log; echo "layout-pd: see build/layout/pd.log"; exit 1; fi
+	@grep '^pd:' build/layout/pd.log
+
+## DR-3, outside CI: the match bench's mean and sigma (30 seeded samples, tt), then 1.0 pF at
+## slow_cold and 1.5 pF at fast_hot with the SCO detuned by mean +- 3 sigma (as an equivalent
+## sensor offset); each must lock (detuned_slips = 0).  About 15 min on 8 cores.
+detuned-lock: setup layout
+	$(SIGNOFF) sim $(CONFIG) match --corner tt
+	DETUNE=$$($(PY) bench/match_stats.py build/signoff/bbpll_cdc.sim.match/spec/values.csv) && \
+	  echo "DETUNE (mean, sigma in %) = $$DETUNE" && \
+	  DETUNE=$$DETUNE $(SIGNOFF) sim $(CONFIG) detuned_lock --corner slow_cold && \
+	  DETUNE=$$DETUNE $(SIGNOFF) sim $(CONFIG) detuned_lock --corner fast_hot
+
+## DR-4, outside CI: each device group's own share of the ring-to-ring mismatch (match bench with
+## only that group's mismatch on, 15 seeded samples a group, tt); about 30 min on 8 cores
+contributors: setup layout
+	$(PY) bench/contributors.py 15
+
+## the crossings of the specification's ranges, outside CI: each block's shortest bench at the
+## corners of bench/crossings.toml, and power-up in either supply order
+crossings: setup
+	@mkdir -p build/crossings
+	@for b in bias_char ring_char pd_char ls_char; do for c in $(CROSSINGS); do echo "$$b $$c"; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim bench/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
+	    > build/crossings/$$0-$$1.log 2>&1; echo "== $$0 $$1 (exit $$?)"; tail -n 4 build/crossings/$$0-$$1.log'
+	$(SIGNOFF) sim $(CONFIG) startup_order --corner tt
+	$(SIGNOFF) sim $(CONFIG) startup_order --corner slow_cold
+	$(SIGNOFF) sim $(CONFIG) startup_order --corner fast_hot
 
 ## copy the locked limits from the shared lock (never edited here; CI does not run this)
 lock:
