@@ -20,6 +20,7 @@ period (DR-6) and each run's wall time (DR-5).
 """
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -37,9 +38,10 @@ OPEN_CASES = ((1.0, 0), (1.25, 1), (1.5, 1))   # (sensor pF, code) of the open-l
 # DR-7, outside CI (`make open-sensor`): the sensor missing, only its lead stub of 1 fF on the pad
 OPEN_SENSOR_CS_PF = (0.001,)
 OPEN_SENSOR_OPEN_CASES = ((0.001, 0), (1.25, 1))
-SETTLE = 8                                      # the runs start locked (.ic near lock)
+SETTLE = 4       # cycles before the window: the runs start half a period apart, near the locked
+                 # phase, and the bias lines' start-up drift (tau about 1.5 cycles) is then 7 % spent
 WINDOW = 128
-MARGIN = 3                                      # cycles run after the window
+MARGIN = 1       # cycle run after the window (the SCO edge after the last DCO edge of the window)
 SETUP = 1e-9     # s: the decimator register's window around the 1.2 V clock edge; the kit's
 HOLD = 1e-9      # sg13g2_dfrbp_1 asks at most 0.76 ns of setup and 0.09 ns of hold in its slow
                  # Liberty (1.08 V, 125 C)
@@ -53,29 +55,77 @@ def env(name):
     return value
 
 
+# Lines of an ngspice log that void a run.  ngspice only warns where a start state names a node
+# that the netlist lacks (an extracted cell has no inner schematic node, R2-6) and goes on from
+# no initial condition; or where a device size is outside its model's range.
+LOG_FAULTS = re.compile(r"(?im)^(?:Warning ?: IC on non-existent node.*|Warning from checkvalid.*|"
+                        r"Warning: (?:upper|lower) limit.*|.*timestep too small.*|"
+                        r"Error\b.*|.*simulation\(s\) aborted.*|.*interrupted due to error.*)$")
+
+
+def log_faults(text):
+    """The lines of an ngspice log that make its run worthless (empty if none)."""
+    return [m.strip() for m in LOG_FAULTS.findall(text)]
+
+
 def run_ngspice(folder, deck_text):
-    """Write deck.sp in its own folder and run ngspice there; return the wall time in s."""
+    """Write deck.sp in its own folder and run ngspice there; return (wall s, thread s)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
     t0 = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
     wall = time.monotonic() - t0
+    rc = os.waitstatus_to_exitcode(status)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if rc != 0 or "Error" in text and "simulation interrupted" in text.lower():
-        raise RuntimeError(f"ngspice failed in {folder} (exit {rc}); see ngspice.log")
-    if "Timestep too small" in text or "timestep too small" in text:
-        raise RuntimeError(f"ngspice stopped on a too small timestep in {folder}")
-    return wall
+    faults = log_faults(text)
+    if rc != 0 or faults:
+        raise RuntimeError(f"ngspice failed in {folder} (exit {rc}): {'; '.join(faults[:2])}")
+    return wall, usage.ru_utime + usage.ru_stime
+
+
+def open_period(rises):
+    """Mean period of an open-loop ring over OPEN_NCYC cycles after OPEN_SKIP rising edges."""
+    need = decks.OPEN_SKIP + decks.OPEN_NCYC + 1
+    if len(rises) < need:
+        raise m.MeasureError(f"{len(rises)} rising edges in an open-loop run, {need} needed")
+    return m.mean_period(rises[decks.OPEN_SKIP:need])
 
 
 def tag(cs):
     return f"c{cs:.2f}".replace(".", "p")
 
 
+def detuned_values(cs, delta_pct, t_sco, k_sco):
+    """DR-3: sensor values equivalent to the SCO detuned by each relative frequency offset.
+
+    A frequency offset d = (f_sco - f_dco)/f_dco of the SCO acts as a sensor smaller by
+    d * T_sco / K (K = dT_sco/dC), so the loop sees cs - d * T_sco / K.
+    """
+    if not k_sco > 0 or not t_sco > 0:
+        raise m.MeasureError("detuned_values: the SCO's period and its slope must be positive")
+    return [cs - d / 100.0 * t_sco / k_sco for d in delta_pct]
+
+
+def parse_detune(argv):
+    """--detune MEAN_PCT,SIGMA_PCT (the match bench's mean and sigma): [mean + 3 sigma, mean - 3 sigma]."""
+    if "--detune" not in argv:
+        return None
+    try:
+        mean, sigma = (float(x) for x in argv[argv.index("--detune") + 1].split(","))
+    except (IndexError, ValueError):
+        raise SystemExit("cdc bench: --detune takes MEAN_PCT,SIGMA_PCT") from None
+    if not sigma > 0:
+        raise SystemExit("cdc bench: --detune needs a positive sigma")
+    return [mean + 3 * sigma, mean - 3 * sigma]
+
+
 def main(argv):
+    t_start = time.monotonic()
     open_sensor = "--open-sensor" in argv
+    detune = parse_detune(argv)
     cs_list = OPEN_SENSOR_CS_PF if open_sensor else CS_PF
     open_cases = OPEN_SENSOR_OPEN_CASES if open_sensor else OPEN_CASES
     header = env("SIGNOFF_HEADER")
@@ -90,17 +140,20 @@ def main(argv):
     with ThreadPoolExecutor(WORKERS) as pool:
         for cs, code in open_cases:
             folder = out / f"open_{tag(cs)}_code{code}"
-            text = decks.open_loop(cs_pf=cs, code=code, t_stop=decks.OPEN_STOP, **common)
+            text = decks.open_loop(cs_pf=cs, code=code, **common)
             jobs[(cs, code)] = (folder, pool.submit(run_ngspice, folder, text))
     t_sco_open, t_dco_open = {}, {0: [], 1: []}
+    thread_total = 0.0
     for (cs, code), (folder, fut) in jobs.items():
-        wall = fut.result()
+        wall, thread = fut.result()
+        thread_total += thread
         w = m.read_wrdata(folder / "wave.txt")
         sco = m.crossings(w["time"], w["v(xdut.sco_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
         dco = m.crossings(w["time"], w["v(xdut.clk_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
-        t_sco_open[cs] = m.mean_period(sco[decks.OPEN_SKIP:])
-        t_dco_open[code].append(m.mean_period(dco[decks.OPEN_SKIP:]))
+        t_sco_open[cs] = open_period(sco)
+        t_dco_open[code].append(open_period(dco))
         print(f"wall_s_open_{tag(cs)} = {wall:.1f}")
+        print(f"thread_s_open_{tag(cs)} = {thread:.1f}")
     t_dco0 = float(np.mean(t_dco_open[0]))
     t_dco1 = float(np.mean(t_dco_open[1]))
     print(f"t_dco0_open_us = {t_dco0 * 1e6:.5f}")
@@ -108,6 +161,18 @@ def main(argv):
     for cs in cs_list:
         print(f"t_sco_open_us_{tag(cs)} = {t_sco_open[cs] * 1e6:.5f}")
         print(f"mean_open_{tag(cs)} = {m.implied_mean(t_sco_open[cs], t_dco0, t_dco1):.5f}")
+    if detune is not None:
+        # DR-3, outside CI: 1.0 pF at slow_cold, 1.5 pF at fast_hot, the SCO detuned by the
+        # match bench's mean +- 3 sigma as an equivalent sensor offset
+        base = {"slow_cold": 1.0, "fast_hot": 1.5}.get(os.environ.get("SIGNOFF_CORNER"))
+        if base is None:
+            raise SystemExit("cdc bench: --detune runs at slow_cold (1.0 pF) or fast_hot (1.5 pF)")
+        k_sco = (t_sco_open[1.5] - t_sco_open[1.0]) / 0.5
+        cs_list = detuned_values(base, detune, t_sco_open[base], k_sco)
+        print(f"k_sco_us_per_pf = {k_sco * 1e6:.5f}")
+        for d, cs in zip(detune, cs_list):
+            print(f"# detuned by {d:+.3f} %: equivalent sensor {cs:.4f} pF")
+            t_sco_open[cs] = t_sco_open[base] + k_sco * (cs - base)
 
     # ---- 2. closed loop ----
     jobs = {}
@@ -116,17 +181,18 @@ def main(argv):
             folder = out / f"closed_{tag(cs)}"
             # locked, the DCO's mean period is the SCO's; out of range the code beats and the
             # DCO's mean period may lie anywhere between its own two, so the longer is taken;
-            # 3% more covers the settling cycles
+            # 2 % more covers the settling cycles and the closed-minus-open period (DR-6, < 0.1 %)
             locked = t_dco0 <= t_sco_open[cs] <= t_dco1
             t_dco = t_sco_open[cs] if locked else t_dco1
-            t_stop = (SETTLE + WINDOW + MARGIN + 1) * t_dco * 1.03
+            t_stop = (SETTLE + WINDOW + MARGIN + 1) * t_dco * 1.02
             text = decks.closed_loop(cs_pf=cs, t_stop=t_stop, **common)
             jobs[cs] = (folder, pool.submit(run_ngspice, folder, text))
 
     slips, ones, power, bit_err, period = {}, {}, {}, {}, {}
     for cs in cs_list:
         folder, fut = jobs[cs]
-        wall = fut.result()
+        wall, thread = fut.result()
+        thread_total += thread
         r = closed_loop_figures(m.read_wrdata(folder / "wave.txt"), vdd, vddd)
         slips[cs], ones[cs], power[cs], bit_err[cs], period[cs] = (
             r["slips"], r["ones"], r["power"], r["bit_errors"], r["period"])
@@ -134,6 +200,7 @@ def main(argv):
         mean = r["ones"] / WINDOW
         t_open = t_dco0 + mean * (t_dco1 - t_dco0)
         print(f"wall_s_closed_{t} = {wall:.1f}")
+        print(f"thread_s_closed_{t} = {thread:.1f}")
         print(f"ones_{t} = {r['ones']}")
         print(f"mean_{t} = {mean:.5f}")
         print(f"slips_{t} = {r['slips']}")
@@ -151,6 +218,11 @@ def main(argv):
 
         print(f"sco_edges_per_512_{t} = {r['sco_per_512']:.1f}")
 
+    print(f"thread_s = {thread_total:.1f}")
+    print(f"wall_s = {time.monotonic() - t_start:.0f}")
+    if detune is not None:
+        print(f"detuned_slips = {sum(slips.values())}")
+        return              # DR-3 prints whether the detuned loop locks
     if open_sensor:
         return              # DR-7 prints what the code does; the rows' figures need all three
     print(f"slips = {sum(slips.values())}")

@@ -9,16 +9,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-OPEN_STOP = 40e-6        # s: at least 12 cycles at every corner (T <= 3.3 us)
-OPEN_SKIP = 2            # rising edges left out at the start of an open-loop run
+OPEN_SKIP = 1            # the first rising edge, from the released operating point (start_open.sp)
+OPEN_NCYC = 6            # whole cycles averaged in an open-loop run
+OPEN_LIMIT = 400e-6      # s: an open-loop run that has not made its edges by then has failed
 TMAX = 20e-9             # s: largest time step (the truncation tolerances place the edges)
-LOAD_NODE = "v(xdut.xosc.xd.load)"   # the DCO's loaded stage-1 node
+LOAD_NODE = "v(xdut.xosc.load)"   # the DCO's stage-1 node: a labelled net of osc_pair (R2-6)
 
 SAVED = ["v(xdut.clk_a)", "v(xdut.sco_a)", "v(code)", "v(clk)", "v(bs)", LOAD_NODE,
          "i(vbias)", "i(vosc)", "i(vpd)", "i(vls)"]
 
 
 def body(header, netlist, vdd, vddd, cs_pf, closed, code=0):
+    start = "start_state.sp" if closed else "start_open.sp"
     code_src = ("* closed loop: Q and CODE are one net, as in cdc" if closed else
                 f"VCODE vcode 0 {code * vdd:g}\nRCODE vcode code 10k   $ the code's source impedance")
     q_net = "code" if closed else "q"
@@ -40,7 +42,7 @@ XDUT vb_bias vb_osc vb_pd vb_ls vddd 0 sens bs clk sco {q_net} code cdc_core
 XSEN sens vdda 0 sensor cs={cs_pf:g}p
 XDIG vddd 0 bs clk sco digital_load
 {code_src}
-.include {ROOT / 'bench' / 'start_state.sp'}
+.include {ROOT / 'bench' / start}
 """
 
 
@@ -49,6 +51,7 @@ def control(t_stop):
 .control
 save time {' '.join(SAVED)}
 tran 2n {t_stop:.6g} 0 {TMAX:g}
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt {' '.join(SAVED)}
@@ -57,9 +60,50 @@ wrdata wave.txt {' '.join(SAVED)}
 """
 
 
-def open_loop(header, netlist, vdd, vddd, cs_pf, code, t_stop):
+def open_control(vdd):
+    """A transient that goes on in 2 us pieces until both rings have made OPEN_SKIP + OPEN_NCYC
+    + 1 rising edges (record length in cycles, R2-7), as periods.sp and match.sp do."""
+    need = OPEN_SKIP + OPEN_NCYC + 1
+    return f"""\
+.control
+save time {' '.join(SAVED)}
+let tnext = 10u
+stop when time > $&tnext
+tran 2n {OPEN_LIMIT:g} 0 {TMAX:g}
+let done = 0
+while done = 0
+  let xs = v(xdut.sco_a) gt {vdd / 2:g}
+  let xd = v(xdut.clk_a) gt {vdd / 2:g}
+  let n = length(xs)
+  let es = mean((xs[1,n-1] - xs[0,n-2]) gt 0)*(n-1)
+  let ed = mean((xd[1,n-1] - xd[0,n-2]) gt 0)*(n-1)
+  if es ge {need}
+    if ed ge {need}
+      let done = 1
+    end
+  end
+  if tnext gt {OPEN_LIMIT - 10e-6:g}
+    let done = 1
+  end
+  if done = 0
+    let tnext = tnext + 2u
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt {' '.join(SAVED)}
+.endc
+.end
+"""
+
+
+def open_loop(header, netlist, vdd, vddd, cs_pf, code):
     return (f"* cdc open loop: sensor {cs_pf} pF, code {code}\n"
-            + body(header, netlist, vdd, vddd, cs_pf, closed=False, code=code) + control(t_stop))
+            + body(header, netlist, vdd, vddd, cs_pf, closed=False, code=code) + open_control(vdd))
 
 
 def closed_loop(header, netlist, vdd, vddd, cs_pf, t_stop):

@@ -4,10 +4,12 @@
 * and the off Cr; the sensor bench model at 0.75 pF, so that sensor plus the 0.25 pF pad
 * estimate equal Cb (1.00 pF), and both loaded nodes carry the same ESD pair and off-switch
 * replica.  signoff runs it once per seeded mismatch sample; each run starts from a defined
-* state (.ic, bias solved by the operating point) and lasts 30 us (9 cycles or more at tt).
-* match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco in % from the mean periods; the
-* row takes its sigma over the samples.  The nominal offset of the two loads (sensor and pad
-* against the MIM array) moves the mean of the samples, not their sigma.
+* state, both rings alike (start_open.sp), and goes on in 2 us pieces until both rings have
+* made SKIP + NCYC + 1 rising edges.  match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco
+* in % from the mean periods over NCYC = 6 cycles after the first (SKIP = 1); the row takes its
+* sigma over the samples.  The nominal offset
+* of the two loads (sensor and pad against the MIM array) moves the mean of the samples, not
+* their sigma.
 .include ../spice/bias.sp
 .include ../spice/osc_pair.sp
 .include ../spice/pd.sp
@@ -24,12 +26,40 @@ RCODE vcode code 10k
 XDUT vdda vdda vdda vdda vddd 0 sens bs clk sco q code cdc_core
 XSEN sens vdda 0 sensor cs=0.75p
 XDIG vddd 0 bs clk sco digital_load
-.include start_state.sp
+.include start_open.sp
 
 .control
 set wall0 = `date +%s`
-save time v(xdut.sco_a) v(xdut.clk_a)
-tran 2n 30u 0 20n
+let need = 1 + 6 + 1
+save time v(vdda) v(xdut.sco_a) v(xdut.clk_a)
+let tnext = 10u
+stop when time > $&tnext
+tran 2n 400u 0 20n
+let done = 0
+let vh = v(vdda)[0]/2
+while done = 0
+  let xs = v(xdut.sco_a) gt vh
+  let xd = v(xdut.clk_a) gt vh
+  let n = length(xs)
+  let es = mean((xs[1,n-1] - xs[0,n-2]) gt 0)*(n-1)
+  let ed = mean((xd[1,n-1] - xd[0,n-2]) gt 0)*(n-1)
+  if es ge need
+    if ed ge need
+      let done = 1
+    end
+  end
+  if tnext gt 390u
+    * a ring that does not run: the post script finds too few edges and fails
+    let done = 1
+  end
+  if done = 0
+    let tnext = tnext + 2u
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata match.txt v(xdut.sco_a) v(xdut.clk_a)

@@ -1,10 +1,12 @@
-* Defined start of the benches that run the rings from an operating point (not startup.sp):
-* the stage outputs of each ring alternate, stage 1 of the SCO high and of the DCO low, so the
-* two rings start half a period apart, near the locked phase.  The operating point is solved
-* with these nodes held (.ic without uic), which settles the bias and the legs; the transient
-* then starts from it.  {vs} is the run's analog supply.  Nodes follow spice/sco.sp, dco.sp and
-* osc_pair.sp (instances XS, XD) inside cdc_core's XOSC; the instance of cdc_core is XDUT.
-.ic v(sens)={vs}             v(xdut.xosc.xs.n2)=0     v(xdut.xosc.xs.n3)={vs}
-+   v(xdut.xosc.xs.n4)=0     v(xdut.xosc.xs.n5)={vs}
-.ic v(xdut.xosc.xd.load)=0   v(xdut.xosc.xd.n2)={vs}  v(xdut.xosc.xd.n3)=0
-+   v(xdut.xosc.xd.n4)={vs}  v(xdut.xosc.xd.n5)=0
+* Defined start of the closed-loop runs (the cdc bench; not startup.sp, not the open-loop benches).
+* Only nets that are ports or labelled nets of the drawn cells are named, so one file serves
+* the schematic and the extracted netlists (R2-6): SENS (a port) and the osc_pair's labelled
+* LOAD.  Held during the operating point (.ic without uic), each forces its ring's stage 1, and
+* the four stages behind it settle to the rails in turn (an odd ring with one node held has one
+* consistent state), so the two rings start half a period apart, near the locked phase.  The
+* bias and the legs settle with them.  {vs} is the run's analog supply; XDUT is the cdc_core
+* instance, XOSC its osc_pair.
+.ic v(sens)={vs} v(xdut.xosc.load)=0
+* The phase detector (pd, instance XPD of cdc_core): both latches hold 0, so Q = CODE = 0 at
+* t = 0 whatever the levels of CK and D; QM, QMB, QS and QSB are labelled nets of the drawn pd.
+.ic v(xdut.xpd.qm)=0 v(xdut.xpd.qmb)={vs} v(xdut.xpd.qs)=0 v(xdut.xpd.qsb)={vs}

@@ -71,7 +71,7 @@ def lock(spec):
     fig, axes = plt.subplots(3, 1, figsize=(6.0, 4.2), sharex=True)
     axes[0].plot(t[sel] * 1e6, w["v(xdut.sco_a)"][sel], label="SCO_A")
     axes[0].plot(t[sel] * 1e6, w["v(xdut.clk_a)"][sel], label="CLK_A")
-    axes[1].plot(t[sel] * 1e6, w["v(xdut.xosc.xd.load)"][sel], color="C2", label="DCO LOAD")
+    axes[1].plot(t[sel] * 1e6, w["v(xdut.xosc.load)"][sel], color="C2", label="DCO LOAD")
     axes[2].plot(t[sel] * 1e6, w["v(code)"][sel], color="C3", label="CODE")
     axes[2].plot(t[sel] * 1e6, w["v(bs)"][sel], color="C4", label="BS (1.2 V)")
     for ax in axes:

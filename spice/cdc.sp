@@ -1,19 +1,10 @@
-* cdc: top of the BBPLL capacitance-to-digital converter (IHP SG13G2, sg13_lv, VDDA 0.8-1.0 V).
-*
-* bias -> IREF_S, IREF_D -> osc_pair (SCO ring with the sensor pad on stage 1, DCO ring with
-* Cb + CODE-switched Cr on stage 1) -> pd samples SCO_A on the rising edge of the DCO clock
-* CLK_A; its Q is CODE, which steers Cr and is the bitstream.  Three level shifters hand CODE
-* (BS), the inverted DCO clock (CLK: it rises half a DCO period after CODE moves) and SCO_A
-* (SCO, the range flag's edge count) to the chip's 1.2 V logic supply VDDD.  One ground VSS.
-*
-* The children (bias, osc_pair, pd, lshift) are cells of their own files; a bench includes
-* them (or signoff's cell netlist) before this file, which therefore includes none.
-*
-* cdc_core is the whole circuit with each block's VDDA pin apart, so that a bench can put an
-* ammeter in each block's supply (power per block, DR-1), and with the loop open between the
-* phase detector's output Q and the DCO's input CODE, so that the open-loop benches drive CODE
-* with the very loads and wiring of the closed loop.  cdc joins the supplies into one VDDA and
-* closes the loop (Q = CODE).
+* cdc: top of the BBPLL capacitance-to-digital converter; cdc_core: the same with its parts apart.
+* Ports of cdc: VDDA VDDD VSS SENS BS CLK SCO.  cdc_core gives each block its own VDDA pin (power
+* per block, DR-1) and leaves the phase detector's Q apart from the DCO's CODE (open-loop benches).
+* bias -> osc_pair (SCO with the sensor on stage 1; DCO with Cb and CODE-switched Cr) -> pd samples
+* SCO_A on CLK_A's rising edge; Q is CODE and the bitstream.  Three level shifters hand CODE (BS),
+* the inverted DCO clock (CLK: rises half a period after BS moves) and SCO_A (SCO, the range flag's
+* edge count) to VDDD.  A bench includes the children (or signoff's cell netlist) before this file.
 
 .subckt cdc_core VDDA_B VDDA_O VDDA_P VDDA_L VDDD VSS SENS BS CLK SCO Q CODE
 XBIAS VDDA_B VSS IREF_S IREF_D bias
@@ -23,6 +14,7 @@ XLBS  VDDA_L VDDD VSS Q     BS  lshift
 XLCK  VDDA_L VDDD VSS CLK_A CLK lshift inv=1
 XLSC  VDDA_L VDDD VSS SCO_A SCO lshift
 * Estimated wire loads of the long nets between blocks (about 0.1 fF/um of Metal2 with fringe):
+XWS  SENS   VSS cparasitic c=20f    $ pad to the drawn ring pair's SENS pin, about 150 um
 XWIS IREF_S VSS cparasitic c=10f    $ bias to the SCO's legs, about 100 um
 XWID IREF_D VSS cparasitic c=10f    $ bias to the DCO's legs, about 100 um
 XWQ  Q      VSS cparasitic c=10f    $ pd to the BS shifter and towards the DCO, about 100 um

@@ -86,3 +86,30 @@ def test_start_times_report_a_ring_that_never_ran_and_a_dead_reference():
     assert late == ["sco", "dco"]
     times, late, _ = startup_post.start_times(t, i_ref * 0.01, {"sco": ring}, 0.9)   # 3 nA leak
     assert "reference" in late
+
+
+def clock_from_rises(rises, vdd=0.9, edge=10e-9):
+    """A trapezoid clock with its rising edges centred at the given times (50 % duty)."""
+    pts = [(0.0, 0.0)]
+    for a, b in zip(rises, rises[1:]):
+        half = (b - a) / 2
+        pts += [(a - edge / 2, 0.0), (a + edge / 2, vdd), (a + half - edge / 2, vdd), (a + half + edge / 2, 0.0)]
+    pts.append((rises[-1] + 1e-6, 0.0))
+    t = np.array([p[0] for p in pts])
+    return t, np.array([p[1] for p in pts])
+
+
+def test_ring_period_averages_ncyc_cycles_after_the_first_edge():
+    # first period 3 us (the released start), six of 2.5 us, then 2 us: SKIP or NCYC one off
+    # would take a 3 us or a 2 us period in
+    periods = [3.0e-6] * periods_post.SKIP + [2.5e-6] * periods_post.NCYC + [2.0e-6] * 3
+    rises = list(np.cumsum([0.5e-6] + periods))
+    t, v = clock_from_rises(rises)
+    assert periods_post.ring_period(t, v, 0.9) == pytest.approx(2.5e-6, rel=1e-6)
+
+
+def test_ring_period_refuses_a_short_record():
+    rises = list(np.cumsum([0.5e-6] + [2.5e-6] * (periods_post.SKIP + periods_post.NCYC - 1)))
+    t, v = clock_from_rises(rises)
+    with pytest.raises(m.MeasureError):
+        periods_post.ring_period(t, v, 0.9)

@@ -1,0 +1,78 @@
+* pair_match: SCO-to-DCO frequency mismatch of the drawn ring pair alone, equal nominal loads
+*
+* osc_pair (extracted once drawn) with SENS on the sensor bench model at 0.75 pF (with the 0.25 pF
+* pad estimate equal to Cb) and CODE held at 0 through 10 kohm, so both stage-1 nodes carry equal
+* nominal loads.  Its outputs carry their converter loads: the phase detector (D, CK) and the
+* three level shifters' inputs as in cdc_core.  The two reference currents come from the bias
+* block (schematic), as in the converter; its two outputs' own mismatch (0.2 % sigma, bias_char)
+* is in the figure too, which makes it a little pessimistic for the pair alone.
+* One seeded sample a run, from a defined state (both stage-1 nodes held high: SENS and the
+* labelled LOAD, as bench/start_open.sp), in 2 us pieces until both rings have made SKIP + NCYC
+* + 1 rising edges (as match.sp); match_post.py
+* prints mismatch_pct = (f_sco - f_dco)/f_dco, whose sigma over the samples is the row.
+.include spice/osc_pair.sp
+.include spice/bias.sp
+.include spice/pd.sp
+.include spice/lshift.sp
+.include bench/sensor.sp
+.include bench/digital_load.sp
+
+.param vs={vdd}
+VDDA vdda 0 {vs}
+VDDD vddd 0 {vddd}
+XBIAS vdda 0 irs ird bias
+XWIS irs 0 cparasitic c=10f
+XWID ird 0 cparasitic c=10f
+VCODE vcode 0 0
+RCODE vcode code 10k
+XDUT vdda 0 irs ird sens code sco_a clk_a osc_pair
+XSEN sens vdda 0 sensor cs=0.75p
+* the converter's loads on the pair's outputs: phase detector and level shifters
+XPD  vdda 0 sco_a clk_a q qb pd
+XLBS vdda vddd 0 q     bs  lshift
+XLCK vdda vddd 0 clk_a clk lshift inv=1
+XLSC vdda vddd 0 sco_a sco lshift
+XDIG vddd 0 bs clk sco digital_load
+XWSA sco_a 0 cparasitic c=15f
+XWCA clk_a 0 cparasitic c=15f
+.ic v(sens)={vs} v(xdut.load)={vs}
+
+.control
+set wall0 = `date +%s`
+let need = 1 + 6 + 1
+save time v(vdda) v(sco_a) v(clk_a)
+let tnext = 10u
+stop when time > $&tnext
+tran 2n 400u 0 20n
+let done = 0
+let vh = v(vdda)[0]/2
+while done = 0
+  let xs = v(sco_a) gt vh
+  let xd = v(clk_a) gt vh
+  let n = length(xs)
+  let es = mean((xs[1,n-1] - xs[0,n-2]) gt 0)*(n-1)
+  let ed = mean((xd[1,n-1] - xd[0,n-2]) gt 0)*(n-1)
+  if es ge need
+    if ed ge need
+      let done = 1
+    end
+  end
+  if tnext gt 390u
+    let done = 1
+  end
+  if done = 0
+    let tnext = tnext + 2u
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata match.txt v(sco_a) v(clk_a)
+set wall1 = `date +%s`
+let wall = $wall1 - $wall0
+echo "wall_s = $&wall"
+.endc
+.end

@@ -90,3 +90,92 @@ note says otherwise.
 - Bench: **a tt cdc run was started before the rings' last edit**, so its periods (DCO 2.08 us at
   code 0 against 2.16 us now) did not belong to the committed rings. Its figures were dropped; the
   docs take tt from the CI run.
+
+## Second revision (drawn core, corners, budget), 2026-12-22
+Runs named below are `signoff sim` runs of that day unless a note says a hand deck; hand decks
+used the project's netlists and the kit's models in a folder under /tmp.
+
+### Simulator and budget (R2-4)
+- **The first profile (hand deck, closed loop at tt, 20 us): 92 % of the time in device
+  evaluation, 1124 accepted time points per DCO cycle, 27 % of time points rejected.**  About half
+  of the points sat in runs of steps under 0.1 ns around each buffered ring edge, where the
+  phase detector and the level shifters switch: without the shifters an open-loop run took 35 %
+  less time, without shifters and phase detector 52 % less.
+- **'Timestep too small' with ngspice's default charge tolerance, found by reduction.**  With
+  chgtol = 1e-14 C the closed loop stopped at 4.3 us ('trouble with diodevdd_mod-instance' of the
+  DCO's ESD replica).  Copies of the kit's ESD diode models without their series resistance ran
+  through (the other parameters made no difference), and so did gmin = 1e-10 S, which reaches only
+  the built-in diodes (an off PSP transistor, rhigh and cap_cmim leak the same with 1e-12 and
+  1e-10).  With the diodes mended, runs still stopped now and then on a high-impedance node
+  (IREF, VPO, SENS) where the truncation check was loosest: one of nine 200 us closed-loop runs
+  with chgtol = 1e-17 C and trtol = 7 stopped at 164 us ('trouble with node sens'); none of nine
+  with trtol = 4, nor any run since.  Fix: chgtol = 1e-17 C (the charge floor below the ring's
+  37.5 fF timing nodes' reltol share), trtol = 4, gmin = 1e-10 S (the reasons stand in the
+  configuration's [spice]).  Cost against the first cut's chgtol = 1e-18, trtol = 2: 25 to 30 %
+  less time at equal results (mean periods within 1 ns; the same bang-bang code sequence over
+  60 us at three corners).
+- **Open-loop periods drifted by 0.7 % over the first five cycles**, the SCO's up and the DCO's
+  down (hand deck, tt): each ring's bias lines start from their held-ring operating point and
+  settle to their running level with tau = C/gm of the decoupling, about 1.5 periods; the rings
+  started half a period apart, so the drift did not cancel: the implied mean was 0.15 % FS off
+  after five edges and the mismatch figure 0.08 % off after eleven.  Fix: the open-loop benches
+  start both rings alike (bench/start_open.sp), the drift is then a common relative shift that
+  cancels in both figures (within 0.05 % FS from the second edge), and each run goes on until
+  1 + 6 + 1 edges in 2 us pieces (record length in cycles, R2-7).
+- Tried for the time points and dropped: a Schmitt trigger as the squaring buffer's last stage
+  (6 % more points), a two-stage buffer from N4 (4 % more), the level shifter's PMOS loads at
+  twice the strength (14 % fewer points per shifter edge, not worth the contention margin), the
+  shifter without its output inverter (32 % fewer points per shifter edge, but its weak PMOS
+  would then drive the decimator's clock pin: a rising edge of roughly 10-15 ns, estimated from
+  its 1.5 ns rise into 1 fF).
+- **ngspice prints 'doAnalyses: Too many iterations without convergence' at the first stop of a
+  stop/resume transient** (the open-loop decks).  The transient then resumes from where it
+  stopped; the written waveform has no gap (checked on a periods run: steps around the stop no
+  larger than elsewhere).  Not a failure; noted because it reads like one.
+- Bench: **the first match deck with the stop/resume loop read v(vdda), which it did not save**;
+  every piece's edge count failed and the run spun to its 400 us limit before signoff failed it.
+  Fix: v(vdda) saved.
+
+### Blocks
+- **bias (R2-1), from the helper's runs:** the 40 and 60 um devices became series stacks of 10 um
+  units.  The core's NMOS mirror bottoms and output diode then took 21 instances; their mismatch
+  and noise move both rings' currents alike and cancel in the converter's ratio, so the mirror
+  bottoms became one 0.25/10 um device each (same W/L); the output diode, tried as one 1/10 um
+  device of the outputs' W/L, gave 54 nA instead of 60 (the narrow device's threshold differs
+  from the outputs' 3 um fingers), so it stays six units of the outputs' own geometry
+  (bias_char, tt: 60.0 nA).
+- **R2-8 at the review's 0.35 V did not fail:** the core stays weakly alive (a few nA) and comes
+  back by itself (52 us at slow_cold).  A dip to 0.25 V did: the unmended bias came back only
+  after 101.6 us at slow_cold.  A fixed sink of a few nA on X cannot be built in range (a
+  gate-on-VDDA NMOS of the smallest size carries about 1 uA; off-state leakage spans 1 pA to
+  1 nA over the corners), and a sink copied from VN kept X at VDDA through the dip.  Fix: a dip
+  latch that pulls X to VSS when VDDA falls 0.3 V below its held level and clears once the core
+  runs; the startup_dip bench tests 0.25 V and 0 V.  On the way: H charged through a diode
+  reached only VDDA - 0.15 V (PMOS switch instead); a single switch let H drain back during the
+  1 us fall (two weak devices in series, 0.6 pF); clearing G from VPO failed as VPO was kicked
+  below VSS (cleared from VN); G released too early (0.15 pF on G).
+- **pd (R2-3), from the helper's runs:** an all-0.13 um master latch regenerated with tau =
+  1.7-4 ns at slow_cold; cross NMOS at L = 0.35 um gave 0.6-0.7 ns.  The falling-edge
+  non-overlap was 50 ps at fast_hot with a balanced CKB inverter; a low-trip CKB inverter and
+  0.8 um clock PMOS in the slave's gates gave 0.30-0.74 ns.  The master-slave costs 15-40 %
+  more time points per clock cycle than the six-NAND cell (the master follows every data edge
+  while CK is low), which no sizing moved by more than 3 %.  pd_char's metastability runs had
+  stopped at a source's breakpoint with abstol = 1e-15 and a failed measure kept its old value,
+  so the old deck's tau figures were not trustworthy; every transient now checks that it
+  reached its end.  Bench: 5 ns source ramps moved falling data edges 0.15-0.45 ns against the
+  clock at the pins, so pd_sample had no falling-data case near 1 ns; 1 ns ramps with balanced
+  drivers.
+- **The first drawn ring pair was channel-routed** (a router in the script): its ring nodes
+  carried 54-123 fF of wiring each against one 37.5 fF MIM unit, SENS 85 fF against LOAD's
+  180 fF, Cr's bottom plate 157 fF, and a hand deck with its extracted netlist gave a DCO period
+  of 4.1 us at code 0 against 2.16 us on the schematic.  Redrawn with each stage's devices of
+  both rings in one tile (second pass: see the layout's description).  On the way: a Tcl proc
+  named `snap` hid Magic's own command; the MOS generator's own Via1 pads (viasrc/viadrn/viagate
+  0) and top gate contacts (topc 0) broke V1.a, M2.d and M1.d; narrow devices' contacts needed
+  widened Metal1 strips for Via1 enclosure; signoff's pex refuses the kit's ESD cells, so the
+  project's extracted netlist is Magic's with those cells as kit subcircuits; `flatten
+  -nolabels` dropped the top cell's labels.
+- **pd layout, from the helper's runs:** the placer did not count the generator's gate end-caps
+  (Gat.b, 8 markers); a poly jog ran 0.135 um from a pad (Gat.b); CK on the track beside QM
+  put 1.31 fF of coupling on QM (CK moved over the VSS rail: 0.37 fF); labels on a via row moved
+  to Via1 (put on plain Metal1).
