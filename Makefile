@@ -8,14 +8,14 @@ CROSSINGS := ss_hot_hi ff_cold_hi ff_hot_lo ss_cold_bcs ff_hot_wcs sf_tt fs_tt
 
 .PHONY: all setup test pytest signoff main open-sensor detuned-lock contributors crossings lock layout layout-osc_pair layout-pd clean
 
-all:
-	@echo "nothing to build yet: the analog blocks are SPICE sources, simulated as they are"
+## the analog blocks are SPICE sources; the drawn ones' GDS is built from their scripts
+all: layout
 
 ## Python packages that the benches and tests import (pinned in requirements.txt)
 setup:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-## the project's test command: the pytest suite, then signoff run, whole, on each configuration
+## the project's test command: the pytest suite, the layouts, then signoff run, whole, on each configuration
 test: pytest signoff
 
 pytest: setup
@@ -25,11 +25,11 @@ signoff: setup layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 ## the main job: the whole circuit converting at the typical corner (1.0, 1.25, 1.5 pF)
-main: setup
+main: setup layout
 	$(SIGNOFF) sim $(CONFIG) cdc --corner tt
 
 ## DR-7, outside CI: the whole circuit at the typical corner with the sensor missing
-open-sensor: setup
+open-sensor: setup layout
 	$(SIGNOFF) sim $(CONFIG) open_sensor --corner tt
 
 ## the drawn blocks, GDS under build/ only (both configurations and every whole-circuit bench read them)
@@ -70,19 +70,19 @@ detuned-lock: setup layout
 
 ## DR-4, outside CI: each device group's own share of the ring-to-ring mismatch (match bench with
 ## only that group's mismatch on, 15 seeded samples a group, tt); about 30 min on 8 cores
-contributors: setup layout
+contributors: setup
 	$(PY) bench/contributors.py 15
 
 ## the crossings of the specification's ranges, outside CI: each block's shortest bench at the
 ## corners of bench/crossings.toml, and power-up in either supply order
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
 	@for b in bias_char ring_char pd_char ls_char; do for c in $(CROSSINGS); do echo "$$b $$c"; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim bench/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
 	    > build/crossings/$$0-$$1.log 2>&1; echo "== $$0 $$1 (exit $$?)"; tail -n 4 build/crossings/$$0-$$1.log'
-	$(SIGNOFF) sim $(CONFIG) startup_order --corner tt
-	$(SIGNOFF) sim $(CONFIG) startup_order --corner slow_cold
-	$(SIGNOFF) sim $(CONFIG) startup_order --corner fast_hot
+	@for c in tt slow_cold fast_hot; do $(SIGNOFF) sim $(CONFIG) startup_order --corner $$c \
+	  --out build/crossings/startup_order-$$c > build/crossings/startup_order-$$c.log 2>&1 || exit 1; done
+	$(PY) bench/crossings_report.py build/crossings
 
 ## copy the locked limits from the shared lock (never edited here; CI does not run this)
 lock:

@@ -6,17 +6,21 @@ $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the cells), runs the
 $SIGNOFF_DIR, one folder and one ngspice thread a run, and prints its figures as
 `name = number`.
 
-1. Open loop (three runs side by side): cdc_core with CODE driven from a source through 10 kohm,
-   the sensor at 1.0 pF with code 0 and at 1.25 and 1.5 pF with code 1.  They give the SCO's
+1. Open loop (three runs, one after another): cdc_core with CODE driven from a source through
+   10 kohm, the sensor at 1.0 pF with code 0 and at 1.25 and 1.5 pF with code 1, both rings
+   started alike (start_open.sp), 1 + 6 + 1 edges each.  They give the SCO's
    period at each load and the DCO's at both codes, which size the closed-loop runs and serve
    as the reference of the closed-minus-open check (DR-6).
-2. Closed loop (three runs side by side, one sensor value a process, DR-5): cdc_core with
-   Q = CODE, started near lock from a defined state (ring nodes and latches set by .ic, the
-   bias solved by the operating point), SETTLE DCO cycles, then a WINDOW of 128 cycles.
+2. Closed loop (three runs, one sensor value a run, DR-5): cdc_core with Q = CODE, started near
+   lock from a defined state (start_state.sp: SENS, the pair's labelled LOAD and the phase
+   detector's labelled latch nets by .ic, the bias solved by the operating point), SETTLE DCO
+   cycles, then a WINDOW of 128 cycles.
 
 Figures (rows in the locked limits): slips, rise_min, power_uw, bit_errors, conv_ms; and, per
 sensor value, the ones count, the mean, power per block (DR-1), the closed-minus-open DCO
-period (DR-6) and each run's wall time (DR-5).
+period (DR-6) and each run's wall and thread time (DR-5, R2-4); thread_s, the sum.
+A run whose log holds a start state on a missing node, an out-of-range device or an error
+fails the bench (R2-6).
 """
 
 import os
@@ -45,7 +49,9 @@ MARGIN = 1       # cycle run after the window (the SCO edge after the last DCO e
 SETUP = 1e-9     # s: the decimator register's window around the 1.2 V clock edge; the kit's
 HOLD = 1e-9      # sg13g2_dfrbp_1 asks at most 0.76 ns of setup and 0.09 ns of hold in its slow
                  # Liberty (1.08 V, 125 C)
-WORKERS = 3
+WORKERS = 1      # one ngspice at a time: signoff's own -j then sets how many run at once, so the
+                 # cores are never oversubscribed (with 10-14 runs on 8 cores a run took 1.7x the
+                 # thread time it takes with 8 or fewer: failure log)
 
 
 def env(name):

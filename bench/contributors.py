@@ -3,7 +3,9 @@
 
 For each device group, a copy of the project in build/contrib/GROUP in which every kit device
 outside the group has its mismatch switched off (the kit's own instance switch mm_ok=0), and the
-match bench run there with N seeded samples at tt.  Each group's sigma is then its own
+match bench run there on the schematic (`--schematic`: the extracted netlists name their devices
+by number, and the kit's mismatch is each device's own, which the wiring does not change) with N
+seeded samples at tt.  Each group's sigma is then its own
 contribution; the table gives each group's share of the summed variance beside the sigma of a
 run with every device's mismatch on.  One group at a time: the groups' variances add up to the
 whole only as far as the contributions are independent and small, which the table shows.
@@ -49,9 +51,9 @@ def switch_off(text, keep):
         if name.upper().startswith("X") and (KIT.search(line) or re.search(r"\bstarved_inv\b", line)):
             mine = keep is not None and re.fullmatch(keep, name, re.I)
             if not mine:
-                body, dollar, note = line.partition("$")
+                cut = min([k for k in (line.find("$"), line.find(";")) if k >= 0], default=len(line))
                 word = "mm=0" if re.search(r"\bstarved_inv\b", line) else "mm_ok=0"
-                line = f"{body.rstrip()} {word} {dollar}{note}".rstrip()
+                line = f"{line[:cut].rstrip()} {word} {line[cut:]}".rstrip()
         out.append(line)
     return "\n".join(out)
 
@@ -59,7 +61,8 @@ def switch_off(text, keep):
 def starved_switchable(text):
     """starved_inv with a parameter mm that its four devices pass on as mm_ok."""
     text = re.sub(r"(\.subckt starved_inv [^\n]*)", r"\1 mm=1", text, count=1)
-    return re.sub(r"(?m)^(X(?:PS|PI|NI|NS) .*?sg13_lv_[np]mos [^\n$]*)", r"\1 mm_ok={mm}", text)
+    return re.sub(r"(?m)^(X(?:PS|PI|NI|NS) .*?sg13_lv_[np]mos [^\n$]*?)(\s*)(\$.*)?$",
+                  lambda m: f"{m[1]} mm_ok={{mm}}" + (f" {m[3]}" if m[3] else ""), text)
 
 
 def make_copy(group):
@@ -81,7 +84,7 @@ def run(group, samples):
     folder = make_copy(group)
     log = folder / "contrib.log"
     with open(log, "w") as f:
-        rc = subprocess.run(["signoff", "sim", "signoff/bbpll_cdc.toml", "match", "--corner", "tt",
+        rc = subprocess.run(["signoff", "sim", "signoff/bbpll_cdc.toml", "match", "--corner", "tt", "--schematic",
                              "--samples", str(samples)], cwd=folder, stdout=f, stderr=subprocess.STDOUT).returncode
     values = folder / "build" / "signoff" / "bbpll_cdc.sim.match" / "spec" / "values.csv"
     if rc != 0 or not values.is_file():

@@ -3,8 +3,10 @@
 
 Reads order_adfirst.txt (VDDA first) and order_ddfirst.txt (VDDD first) from $SIGNOFF_DIR.  In
 each, from the start of the later supply's ramp (LATER_S), the reference and the rings are
-judged as startup_post judges them, and the 1.2 V outputs BS, CLK and SCO must each make three
-full-swing cycles (10 % to 90 % of VDDD and back).  Prints each part's time and t_order_us, the
+judged as startup_post judges them, the 1.2 V outputs CLK and SCO must each make three
+full-swing cycles (10 % to 90 % of VDDD and back), and BS one full-swing rise: BS moves only when
+the code does, a few times in ten cycles at slow_cold, so a working BS shifter shows as one full
+swing (three whole BS cycles took 30 us more at slow_cold than the run has).  Prints each part's time and t_order_us, the
 worse order's latest part; a part that never comes gives the window's length, a lower bound.
 """
 
@@ -27,9 +29,9 @@ def order_times(w, vdd, vddd):
     ts = t[sel]
     times, late, _final = start_times(ts, w["i(vbias)"][sel],
                                       {"sco": w["v(xdut.sco_a)"][sel], "dco": w["v(xdut.clk_a)"][sel]}, vdd)
-    for out in ("bs", "clk", "sco"):
+    for out, cycles in (("bs", 0), ("clk", CYCLES), ("sco", CYCLES)):
         rises = m.full_swing_rises(ts, w[f"v({out})"][sel], 0.1 * vddd, 0.9 * vddd)
-        done = m.cycles_done_time(rises, CYCLES)
+        done = m.cycles_done_time(rises, cycles)
         if done is None:
             late.append(f"{out} (1.2 V)")
         else:

@@ -1,41 +1,180 @@
-Design review of the plan: cases of the second review
-=====================================================
+Design review table
+===================
 
-The project's own review table (the findings DR-1 to DR-8 of the first review, with the test or
-run that shows each) stands in the review table under docs.  This page keeps the cases of the
-second review of the plan that held for the plan, in the project's words, and what became of
-each.  Status: built and shown, not built yet (with the part that carries it), or open.
+The one review table of bbpll-cdc: every finding of the reviews of the plan (the first review,
+DR-1 to DR-8; the two cases of the second review of the plan; the review of the first cut and of
+revision 2, R2-1 to R2-10), each with its failing case, the fix, the test or run that shows it,
+and its latest figure with the run that made it.  The findings themselves are the project's
+design review document's; this table is where the project answers them.
 
-Case 1: each ring's own bias legs are a noise source the resolution budget left out
-----------------------------------------------------------------------------------
+Runs are named as follows.  *sim* is a single-bench run of the machine's sign-off command,
+``signoff sim CONFIG BENCH --corner C``, on 2026-12-22 at the commit that carries this table
+unless the line names an earlier state; *ext* means the ring pair and the phase detector ran
+extracted from their layouts (capacitance only; bias and level shifters as schematic with
+estimated wire loads), *sch* that every block ran as schematic.  *hand deck* is a deck of the
+project's netlists run in a folder of its own, outside signoff.  Status words: **shown** (the
+test ran and the case is closed), **built** (the part exists, its test or run is as stated),
+**not built yet** (listed in the pending list), **open** (listed in the pending list).
 
-The resolution budget takes period jitter from the starving devices alone.  Each ring also has
-its own legs (the NMOS diode on IREF, the NMOS mirror leg and the PMOS diode) and the bias
-block's output device that feeds them.  Their noise moves every stage of that ring together and
-is independent between the two rings, so it does not cancel in the ratio, and a leg diode much
-smaller than the devices it mirrors to has a larger relative flicker power.  The case holds for
-the plan: the model's noise terms must include it.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 22 20 20 8
 
-What became of it: the model is not built yet.  Its description (the loop model's page under
-model) now carries the rule: a frequency term common to all stages of a ring, independent between
-rings, from .noise of that ring's legs and of its bias output device.  The case stands in the
-pending list until the model bench takes the term from the .noise runs.  In the first-cut
-rings the NMOS leg diode is twelve 1.25/10 um devices in series (150 um2) against 19 um2 for the stage-1 starving NMOS, so its
-relative flicker power is lower than the plan's example assumed; the number that matters comes
-from the .noise runs the model will make, and none was run here.
-
-Case 2: coupling between the interleaved rings is only ever simulated on one block
----------------------------------------------------------------------------------
-
-The layout interleaves the two rings' devices common-centroid, yet the extracted pair would only
-get a row of its own, while lock, rise, agreement and the closed-minus-open check run on the
-schematic, which has no ring-to-ring capacitance.  Locked, the rings keep a fixed phase that
-depends on the code, so such coupling shifts the transfer by a code-dependent amount and need not
-cancel as a fixed delay would; a few femtofarads over several nodes can approach the agreement
-limit.  The case holds for the plan.
-
-What became of it: nothing is drawn yet.  The layout's description (the layout page) now carries
-the rule: once drawn, the closed-loop cdc bench also runs with the extracted osc_pair and pd,
-held to the same lock, rise and agreement limits, and the model's periods are taken with one ring
-running at a time.  The case stands in the pending list until the layouts exist.  No coupled
-schematic run was made in this issue.
+   * - finding
+     - failing case
+     - fix
+     - test or run
+     - latest figure (run)
+     - status
+   * - DR-1 power of the rest of the ring
+     - every stage at stage 1's current: 3-4 uW at tt
+     - per-stage starving sizes (stage 1 at 18 IREF, stage 2 at 10.8, stages 3-5 at about 4)
+     - ``cdc`` prints power per block beside power_uw
+     - 1.92 uW worst of the three sensor values, tt (cdc, sim, ext)
+     - shown
+   * - DR-2 resolution budget split
+     - the 8-bit error spent twice; flicker converted wrongly
+     - white 60 %, flicker 30 %, quantisation 10 % of the variance
+     - the ``model`` bench's error split beside enob_bits
+     - none: the model comes with the next issue
+     - not built yet
+   * - DR-3 three-sigma room of the DCO's loads
+     - a 1 % mismatch uses the room; a 3-sigma part loses lock at 1.5 pF
+     - loads sized for 3 sigma T/K at both cap corners
+     - ``make detuned-lock``: 1.0 pF at slow_cold, 1.5 pF at fast_hot, SCO detuned by the match
+       bench's mean +- 3 sigma as an equivalent sensor offset, must lock
+     - all four lock (0 slips): slow_cold 1.0 pF at +3.70 % / -1.51 %: means 0.023 / 0.133;
+       fast_hot 1.5 pF: 0.680 / 0.867 (detuned_lock, sim, ext; mean 1.10 %, sigma 0.87 % from
+       match, sim, ext)
+     - shown (3 counts of room left: pending, systematic_offset)
+   * - DR-4 mismatch from unsized devices
+     - starving devices at gm/I 30/V, minimum-size stage-2 inputs: about 2 %
+     - own legs at gm/I 10/V; every starving, input and leg device sized by its timing weight
+     - ``match`` (sigma of 30 samples); ``make contributors`` (each device group's own share,
+       one group's mismatch on at a time, 15 samples a group)
+     - sigma 0.87 % (match, sim, ext); contributors: legs' NMOS diode 35 %, stages 3-5 28 %,
+       stage 1 17 %, mirror leg 7 %, bias outputs 6 % of the variance (contributors, sch devices)
+     - shown
+   * - DR-5 untimed loop transient; a model fault
+     - a 170-cycle loop run of 4-12 min; a DCO-load fault cannot move enob_bits
+     - start near lock, 4 + 128 + 1 cycles, one sensor value a run; the model fault is a
+       stage-1 length fault
+     - CI prints each bench's wall and thread time; the model fault comes with the model
+     - a closed-loop run 524-600 s of one thread with the cores shared (cdc, sim, ext), about
+       466 s alone (a 20 us hand deck scaled); the model fault comes with the model
+     - open (pending)
+   * - DR-6 shared bias lines couple the rings
+     - locked, one ring's kicks land at the same phase of the other every cycle
+     - each ring its own legs from its own mirrored current, decoupled
+     - ``cdc`` prints the closed-loop minus open-loop DCO period
+     - +3.9 to +5.5 ns on 2.6 us at tt, within the count's quantisation (one count is 7.4 ns of
+       that period) (cdc, sim, ext)
+     - shown
+   * - DR-7 open sensor folds into a valid code
+     - an open sensor reads mid-scale as a valid word
+     - SCO level-shifted; the decimator counts SCO edges per word, ``locked`` for 512 +- 2
+     - ``make open-sensor`` (first cut: 896 SCO edges per 512 DCO cycles); the decimator's flag
+       comes with the RTL
+     - mean 0.500, 96 slips (open_sensor, sim, sch, first cut)
+     - not built yet (flag)
+   * - DR-8 first words after reset
+     - word 1 is half a triangle, word 2 carries start-up cycles
+     - ``valid`` low for two words and 128 clk cycles after the first edge
+     - the decimator's bench
+     - none: comes with the RTL
+     - not built yet
+   * - plan review, case 1: the legs' noise
+     - each ring's own legs and bias output are a noise source common to its stages, left out
+     - a per-ring term from .noise of its legs and its bias output device
+     - the model bench
+     - none: comes with the model
+     - not built yet
+   * - plan review, case 2: ring-to-ring coupling only on one block
+     - the interleaved pair's coupling shifts the locked transfer by a code-dependent amount
+     - every whole-circuit bench runs with the extracted pair and phase detector
+     - ``cdc``, ``periods``, ``match``, ``startup``, ``startup_dip`` with the layout keys of
+       signoff/bbpll_cdc.toml; largest ring-to-ring coupling printed by layout/couplings.py
+     - lock 0 slips, rise 29 counts at tt (cdc, sim, ext); largest coupling IREF_S-IREF_D
+       0.21 fF, 0.66 fF over all 19 pairs (couplings.py on the final layout); agreement
+       comes with the model
+     - built (agreement not built yet)
+   * - R2-1 bias outside the kit's range
+     - 40 and 60 um gate lengths: the spread and start-up rest on extrapolated models
+     - series units of 10 um with the same W/L where matching needs the area (the two outputs);
+       single in-range devices of the same W/L where the device moves both rings alike
+     - tests/test_device_range.py over spice/; bias_char and startup at three corners; the
+       startup_open fault
+     - 60.0 / 39.2 / 109.4 nA (bias_char, sim); startup 44.7 / 65.7 / 39.4 us (sim, ext); the
+       fault caught at three corners (startup with the patch, sim, sch: 105 us, the bias at
+       0.07-5.2 nA)
+     - shown
+   * - R2-2 two copies of the matched ring
+     - an edit to one copy that misses the other is a systematic offset
+     - one ``ring`` cell; sco and dco add only what differs
+     - sco.sp and dco.sp hold no device of the ring (read); the mean offset printed by
+       ``match`` (R2-5).  The duplicates tool reads no SPICE, so it could not serve this test.
+     - match mean -0.21 % (match, sim, sch) and +1.10 % (match, sim, ext): the extracted offset
+       is the Cb/Cr array's fringe (layout/couplings.py), not a copy's difference
+     - shown
+   * - R2-3 the phase detector is not the specification's
+     - a six-NAND edge-triggered flip-flop
+     - master-slave of two NAND set-reset latches, CKB inside, slave shuts before the master
+       opens
+     - ``pd_char`` (clock-to-Q, aperture, metastability, falling-edge non-overlap);
+       ``pd_sample`` (locked row pd_function) on the extracted cell
+     - non-overlap 0.40 / 0.74 / 0.30 ns, tau 0.14 / 0.51 / 0.06 ns (tt / slow_cold /
+       fast_hot, pd_char, sim, ext); pd_sample 0 errors at three corners (sim, ext)
+     - shown
+   * - R2-4 simulation time without room
+     - 12,800 s of summed thread time before the drawn blocks, model and flow
+     - profile, then cut at the cause: tolerances at their causes, records in cycles from a
+       start with both rings alike, one ngspice a job
+     - CI prints each bench's wall and thread time and the total (bench/thread_table.py)
+     - about 10,600 thread-s for the benches built (single-bench runs, cores shared; datasheet,
+       Simulation budget); CI prints its own
+     - open (pending: r2_4_loop_run_time, r2_7_thread_budget)
+   * - R2-5 sigma alone hides a systematic offset
+     - +2 % of systematic offset passes sigma yet loses lock at 3 sigma
+     - match and pair_match print the mean offset; DR-3's run uses mean +- 3 sigma
+     - rows mismatch_mean and pair_mismatch_mean (printed); ``make detuned-lock``
+     - mismatch_mean +1.10 %, pair_mismatch_mean +1.84 % (match, pair_match, sim, ext), over
+       their printed +-0.5 % bar; the detuned lock at mean +- 3 sigma holds (DR-3)
+     - shown (offset listed: systematic_offset)
+   * - R2-6 start state on nodes the extraction lacks
+     - ``.ic`` on inner schematic nodes binds to nothing once extracted; ngspice only warns
+     - start state and probes only on ports and labelled nets (SENS, LOAD, the pd's QM, QMB,
+       QS, QSB); a run fails on the warning
+     - signoff fails a deck on the warning; the cdc bench's log check (tests/test_cdc_bench.py);
+       match, periods and cdc in a copy whose layout names LOAD's net LOADX
+     - no such warning in the ext runs of the datasheet; with the renamed label match and
+       periods failed (ngspice: ".ic syntax error") and cdc failed on "IC on non-existent node"
+       (sim, tt, in the copy)
+     - shown
+   * - R2-7 budgeting only the loop run cannot meet 3 h
+     - periods, match, open-loop and start-up runs alone are about 11,000 thread-s
+     - a thread-seconds table per bench; open-loop records of 8 edges from a settled start
+     - CI prints thread-s per bench and the total
+     - about 10,600 thread-s (2.9 h) for the benches built, over 2.5 h (datasheet, Simulation
+       budget); CI prints thread-s per bench and the total
+     - open (pending: r2_7_thread_budget)
+   * - R2-8 reference off for milliseconds after a dip
+     - X of the start-up branch discharged only by leakage
+     - a dip latch pulls X low when VDDA falls 0.3 V and clears once the core runs (a fixed
+       sink of a few nA cannot be built in range; failure log)
+     - ``startup_dip`` (dips to 0.25 V and 0 V, 10 us recovery), row restart of the project's
+       own at three corners.  At the review's 0.35 V the unmended bias came back by itself in
+       52 us (slow_cold); at 0.25 V it took 101.6 us
+     - 43.2 / 62.2 / 35.6 us at tt / slow_cold / fast_hot (startup_dip, sim, ext)
+     - shown (the finding's level was not the failing one)
+   * - R2-9 window quantisation uses the agreement limit
+     - two 128-cycle counts differ by up to 2 counts from start phase alone
+     - the noiseless model from the transistor run's phase and code
+     - comes with the model and agree_pct
+     - none
+     - not built yet
+   * - R2-10 the legs' white noise has no line in the split
+     - the common term left out makes the model optimistic
+     - the common term as a spectrum, its own line in the split
+     - comes with the model
+     - none
+     - not built yet

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Generator of the datasheet's plots (doc/*.png) from the waveforms and logs of a signoff run.
 
-    python3 doc/plots.py [SPEC_FOLDER]
+    python3 doc/plots.py [SPEC_FOLDER [NETLIST]]
 
 SPEC_FOLDER is the `spec` folder of a whole `signoff run` (default build/signoff/bbpll_cdc/spec).
 It reads cdc/CORNER/command.log (means, closed loop and implied by the open-loop periods),
 cdc/tt/closed_c1p25/wave.txt and startup/tt/start.txt, and writes transfer.png, lock_tt.png and
-startup_tt.png.  The plots are schematic runs; each names the run folder it was drawn from.
+startup_tt.png.  NETLIST, written into each title, says what ran (default: the ring pair and the
+phase detector extracted, as every whole-circuit bench runs them).
 Needs matplotlib (requirements-docs.txt); CI does not draw plots.
 """
 
@@ -25,6 +26,7 @@ from cdc_bench import CS_PF, tag  # noqa: E402  (the cdc bench's sensor values a
 OUT = Path(__file__).resolve().parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIG = (6.0, 3.6)
+NETLIST = "pair and pd extracted"
 
 
 def figures(log):
@@ -57,7 +59,7 @@ def transfer(spec):
         raise SystemExit(f"no cdc run under {spec}")
     ax.set_xlabel("sensor capacitance (pF)")
     ax.set_ylabel("bitstream mean (FS)")
-    ax.set_title("Transfer, schematic (cdc bench)", fontsize=10)
+    ax.set_title(f"Transfer, {NETLIST} (cdc bench)", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -79,7 +81,7 @@ def lock(spec):
         ax.legend(fontsize=7, loc="upper right")
         ax.grid(alpha=0.3)
     axes[-1].set_xlabel("time (us)")
-    axes[0].set_title("Locked loop at 1.25 pF, tt, schematic (cdc bench)", fontsize=10)
+    axes[0].set_title(f"Locked loop at 1.25 pF, tt, {NETLIST} (cdc bench)", fontsize=10)
     fig.tight_layout()
     fig.savefig(OUT / "lock_tt.png", dpi=90)
 
@@ -98,13 +100,15 @@ def startup(spec):
         ax.legend(fontsize=7, loc="lower right")
         ax.grid(alpha=0.3)
     axes[-1].set_xlabel("time from the start of the supply ramp (us)")
-    axes[0].set_title("Start-up from a 10 us ramp, tt, schematic (startup bench)", fontsize=10)
+    axes[0].set_title(f"Start-up from a 10 us ramp, tt, {NETLIST} (startup bench)", fontsize=10)
     fig.tight_layout()
     fig.savefig(OUT / "startup_tt.png", dpi=90)
 
 
 def main(argv):
+    global NETLIST
     spec = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/bbpll_cdc/spec")
+    NETLIST = argv[2] if len(argv) > 2 else NETLIST
     transfer(spec)
     lock(spec)
     startup(spec)

@@ -64,3 +64,33 @@ def test_a_deck_whose_dips_differ_from_the_table_is_refused():
         sd.check_dips(t, vdda * 0 + VDD, VDD)           # no dip at all
     with pytest.raises(m.MeasureError):
         sd.check_dips(t[t < 300e-6], vdda[t < 300e-6], VDD)   # run too short
+
+
+import startup_order_post as so  # noqa: E402
+
+
+def test_startup_order_counts_from_the_later_ramp_and_takes_the_latest_part():
+    t = np.linspace(0, 125e-6, 125001)
+    vddd = 1.2
+
+    def clock(t0, period, v):
+        on = t >= t0
+        out = np.zeros_like(t)
+        out[on] = v * (np.sin(2 * np.pi * (t[on] - t0) / period - np.pi / 2) + 1) / 2
+        return out
+
+    w = {"time": t, "i(vbias)": np.where(t > 30e-6, 300e-9, 1e-9),
+         "v(xdut.sco_a)": clock(40e-6, PERIOD, VDD), "v(xdut.clk_a)": clock(40e-6, PERIOD, VDD),
+         "v(bs)": clock(70e-6, 10e-6, vddd), "v(clk)": clock(40e-6, PERIOD, vddd),
+         "v(sco)": clock(40e-6, PERIOD, vddd)}
+    worst, late, times = so.order_times(w, VDD, vddd)
+    first = PERIOD * np.arccos(1 - 2 * 0.9) / (2 * np.pi)
+    assert late == []
+    assert times["clk_1v2"] == pytest.approx(40e-6 + first + 3 * PERIOD - so.LATER_S, abs=0.02e-6)
+    # BS: one full-swing rise, 0.9 of its rise time into its first 10 us cycle after 70 us
+    assert times["bs_1v2"] == pytest.approx(70e-6 + 10e-6 * np.arccos(1 - 2 * 0.9) / (2 * np.pi) - so.LATER_S,
+                                            abs=0.02e-6)
+    assert worst == max(times.values())
+    w["v(bs)"] = np.zeros_like(t)                                          # BS stuck low
+    worst, late, _ = so.order_times(w, VDD, vddd)
+    assert worst is None and late == ["bs (1.2 V)"]

@@ -179,3 +179,12 @@ used the project's netlists and the kit's models in a folder under /tmp.
   (Gat.b, 8 markers); a poly jog ran 0.135 um from a pad (Gat.b); CK on the track beside QM
   put 1.31 fF of coupling on QM (CK moved over the VSS rail: 0.37 fF); labels on a via row moved
   to Via1 (put on plain Metal1).
+- **Thread time depends on how many runs share the cores.**  The same 20 us closed-loop deck
+  (extracted pair and pd, tt) took 26.2 s of ngspice's own time alone, 27-28 s with two at
+  once, 28-32 s with eight at once on the 8 cores, and 46 s with about ten at once (the cdc
+  bench ran its three sensor values side by side under signoff's own parallel jobs).  Fix: the
+  cdc bench runs one ngspice at a time, so signoff's -j alone sets how many run.
+- Bench: **startup_order asked BS for three whole full-swing cycles**, and at slow_cold with VDDD
+  first it printed 105 us (the window's length) although BS swung fully at 1.2 V from 72 us on:
+  BS moves only when the code does, a few times in ten cycles there.  Fix: BS needs one full
+  swing (a working shifter); CLK and SCO still three cycles.

@@ -1,10 +1,11 @@
 # Layout
 
-`layout/osc_pair.tcl` draws the matched ring pair `osc_pair` (spice/osc_pair.sp) with the kit's
-Magic device generators; `layout/pd.tcl` (the phase detector) is not drawn yet (signoff/pending).
+`layout/osc_pair.tcl` draws the matched ring pair `osc_pair` (spice/osc_pair.sp) and
+`layout/pd.tcl` the phase detector `pd` (spice/pd.sp), both with the kit's Magic device generators.
 
-    make layout                                   # build/layout/osc_pair.gds and osc_pair_extracted.spice, about 2 s
+    make layout                                   # build/layout/: osc_pair.gds and osc_pair_extracted.spice, pd.gds; about 3 s
     signoff run signoff/osc_pair.toml --only drc,lvs,pex,faults      # about 16 s
+    signoff run signoff/pd.toml                   # DRC, LVS, pex and the pd_sample row
     python3 layout/couplings.py                   # every ring node's wiring in both rings, ring-to-ring couplings
     klayout -zz -r doc/layout_png.py              # doc/osc_pair_layout.png
 
@@ -49,3 +50,15 @@ Magic device generators; `layout/pd.tcl` (the phase detector) is not drawn yet (
 - fault: tests/faults/osc_pair_finger.patch lands the join of the SCO's column-2 IREF trunk on the
   DCO's IREF, so those leg fingers of the SCO (NL1-6, ND7-12) take their gates from IREF_D; lvs
   must fail (signoff/osc_pair.toml, [[fault]] osc_pair_finger).
+
+## pd (19.6 x 4.1 um, 81 um2)
+The twelve gates in one row, placed left to right: NMOS stacks hang from a VSS rail with a ptap
+strip, PMOS stacks stand under a VDDA rail with an ntap strip, one NWell; devices of a stack share
+diffusion, and each gate's NMOS and PMOS are joined by poly across a channel between the rows.
+Nets between gates go up to Metal3 tracks at 0.66 um pitch, the latch nets and CKB nearest the
+gates, CK over the VSS rail away from the latch nets (1.31 fF of CK coupling on QM at the minimum
+pitch beside it; 0.37 fF now).  Every net is labelled with its schematic name, so the benches'
+start state (QM, QMB, QS, QSB) binds in the extracted cell.  Wiring: 2.2-2.6 fF a latch node,
+3.4 fF on CK, 21.9 fF in all (`signoff extract signoff/pd.toml pd`, 2026-12-22).  Pins are
+inside the cell (ports on Metal1, D and CK on Metal3): the top level reaches them by via stacks.
+
