@@ -19,6 +19,17 @@ SAVED = ["v(xdut.clk_a)", "v(xdut.sco_a)", "v(code)", "v(clk)", "v(bs)", LOAD_NO
          "i(vbias)", "i(vosc)", "i(vpd)", "i(vls)"]
 
 
+# the end of every deck here: its thread time, its waveforms, the end
+WRITE_AND_END = f"""\
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt {' '.join(SAVED)}
+.endc
+.end
+"""
+
+
 def body(header, netlist, vdd, vddd, cs_pf, closed, code=0):
     start = "start_state.sp" if closed else "start_open.sp"
     code_src = ("* closed loop: Q and CODE are one net, as in cdc" if closed else
@@ -51,13 +62,7 @@ def control(t_stop):
 .control
 save time {' '.join(SAVED)}
 tran 2n {t_stop:.6g} 0 {TMAX:g}
-rusage time
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt {' '.join(SAVED)}
-.endc
-.end
-"""
+{WRITE_AND_END}"""
 
 
 def open_control(vdd):
@@ -92,13 +97,7 @@ while done = 0
     resume
   end
 end
-rusage time
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt {' '.join(SAVED)}
-.endc
-.end
-"""
+{WRITE_AND_END}"""
 
 
 def open_loop(header, netlist, vdd, vddd, cs_pf, code):

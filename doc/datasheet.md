@@ -185,8 +185,8 @@ of every run's time points.
 - `startup_tt.png`: a 10 us supply ramp from zero, tt: the bias block's supply current and both
   rings starting (startup, ext).
 
-Drawn by `doc/plots.py` from those run folders; the layouts by `doc/layout_png.py` and
-`doc/pd_layout_png.py` (`klayout -zz -r`).
+Drawn by `doc/plots.py` from those run folders; the layouts by `doc/layout_png.py`
+(`klayout -zz -r`).
 
 ![transfer](transfer.png)
 ![lock](lock_tt.png)

@@ -7,7 +7,7 @@
     signoff run signoff/osc_pair.toml --only drc,lvs,pex,faults      # about 16 s
     signoff run signoff/pd.toml                   # DRC, LVS, pex and the pd_sample row
     python3 layout/couplings.py                   # every ring node's wiring in both rings, ring-to-ring couplings
-    klayout -zz -r doc/layout_png.py              # doc/osc_pair_layout.png
+    klayout -zz -r doc/layout_png.py              # doc/osc_pair_layout.png and doc/pd_layout.png
 
 ## osc_pair (111.8 x 130.6 um, 14,604 um2)
 - **Mirror.** The SCO (x < 0) and the DCO (x > 0) are mirror images about the axis x = 0: the
