@@ -7,7 +7,8 @@ revision 2, R2-1 to R2-10), each with its failing case, the fix, the test or run
 and its latest figure with the run that made it.  The findings themselves are the project's
 design review document's; this table is where the project answers them.
 
-Runs are named as follows.  *sim* is a single-bench run of the machine's sign-off command,
+Runs are named as follows.  *CI run* is the whole ``.ci/run`` on a clean clone at commit 67e61b2.
+*sim* is a single-bench run of the machine's sign-off command,
 ``signoff sim CONFIG BENCH --corner C``, on 2026-12-22 at the commit that carries this table
 unless the line names an earlier state; *ext* means the ring pair and the phase detector ran
 extracted from their layouts (capacitance only; bias and level shifters as schematic with
@@ -60,8 +61,8 @@ test ran and the case is closed), **built** (the part exists, its test or run is
      - start near lock, 4 + 128 + 1 cycles, one sensor value a run; the model fault is a
        stage-1 length fault
      - CI prints each bench's wall and thread time; the model fault comes with the model
-     - a closed-loop run 524-600 s of one thread with the cores shared (cdc, sim, ext), about
-       466 s alone (a 20 us hand deck scaled); the model fault comes with the model
+     - closed-loop runs 436-489 s of one thread (CI run of 2026-12-22), one of nine over 480 s;
+       the model fault comes with the model
      - open (pending)
    * - DR-6 shared bias lines couple the rings
      - locked, one ring's kicks land at the same phase of the other every cycle
@@ -130,8 +131,8 @@ test ran and the case is closed), **built** (the part exists, its test or run is
      - profile, then cut at the cause: tolerances at their causes, records in cycles from a
        start with both rings alike, one ngspice a job
      - CI prints each bench's wall and thread time and the total (bench/thread_table.py)
-     - about 10,600 thread-s for the benches built (single-bench runs, cores shared; datasheet,
-       Simulation budget); CI prints its own
+     - 8,674 thread-s (2.41 h) in all, closed-loop runs 436-489 s (CI run of 2026-12-22);
+       CI prints the table
      - open (pending: r2_4_loop_run_time, r2_7_thread_budget)
    * - R2-5 sigma alone hides a systematic offset
      - +2 % of systematic offset passes sigma yet loses lock at 3 sigma
@@ -154,9 +155,9 @@ test ran and the case is closed), **built** (the part exists, its test or run is
      - periods, match, open-loop and start-up runs alone are about 11,000 thread-s
      - a thread-seconds table per bench; open-loop records of 8 edges from a settled start
      - CI prints thread-s per bench and the total
-     - about 10,600 thread-s (2.9 h) for the benches built, over 2.5 h (datasheet, Simulation
-       budget); CI prints thread-s per bench and the total
-     - open (pending: r2_7_thread_budget)
+     - 8,674 thread-s (2.41 h) for the benches built, within 2.5 h (CI run of 2026-12-22); the
+       3 h with the model and the logic is not shown yet
+     - built (pending: r2_7_thread_budget)
    * - R2-8 reference off for milliseconds after a dip
      - X of the start-up branch discharged only by leakage
      - a dip latch pulls X low when VDDA falls 0.3 V and clears once the core runs (a fixed

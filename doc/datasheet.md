@@ -9,11 +9,14 @@ schematic with estimated wire loads.  The loop model, the sinc2 decimator and it
 built yet (signoff/pending).
 
 **Runs.**  Every figure names its run.  *First cut* is the whole `signoff run` of CI on a clean
-clone at commit 1e39dfe (2026-12-22, all schematic).  *ext* is a single-bench run of this revision,
-`signoff sim signoff/bbpll_cdc.toml BENCH --corner C` (or signoff/osc_pair.toml, signoff/pd.toml),
-on 2026-12-22 with the pair and pd extracted, other runs sharing the machine's 8 cores.  *sch* is
-the same command with every block as schematic, made before the layout keys went in.  None of
-these figures comes from the model (not built yet).
+clone at commit 1e39dfe (2026-12-22, all schematic).  *CI* is the whole `.ci/run` of this revision
+on a clean clone with an empty HOME at commit 67e61b2 (2026-12-22, 8 cores, exit 0: bbpll_cdc
+SIGNOFF OPEN, osc_pair and pd SIGNOFF PASS, 1681 s), with the pair and pd extracted.  *ext* is a
+single-bench run of the same revision, `signoff sim signoff/bbpll_cdc.toml BENCH --corner C` (or
+signoff/osc_pair.toml, signoff/pd.toml), 2026-12-22, pair and pd extracted, other runs sharing
+the machine's cores; it gave the CI run's figures wherever both exist, but for the supply row,
+where the CI run's are used.  *sch* is the same command with every block as schematic, made
+before the layout keys went in.  None of these figures comes from the model (not built yet).
 
 ## Pins
 
@@ -39,7 +42,7 @@ Sensor bench model: Cs with 1 Gohm leakage and 20 ohm series, a 0.25 pF estimate
 package, and the kit's ESD pair diodevdd_2kv / diodevss_2kv on the pad; 20 fF of estimated route
 from the pad to the pair's SENS pin (cdc_core).
 
-## Rows: first cut (schematic) against this revision (extracted core)
+## Rows: first cut (schematic) against this revision (extracted core, the CI run)
 
 | row (limit) | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
@@ -48,14 +51,14 @@ from the pad to the pair's SENS pin (cdc_core).
 | rise: least rise of the ones count (>= 1 of 128) | 28; **29** ext | 26; **26** ext | 32; **32** ext | cdc |
 | handoff: 1.2 V bitstream errors (0) | 0; **0** ext | 0; **0** ext | 0; **0** ext | cdc |
 | conversion: 512 DCO cycles at 1.25 pF (1.0-1.6 ms, tt) | 1.315; **1.385 ms** ext | 1.766; 1.860 ext (not judged) | 0.879; 0.920 ext (not judged) | cdc |
-| supply: shift of the implied mean, 0.8 to 1.0 V, worst of 0/27/70 C (< 1 % FS) | 0.129; **0.132 %** ext | 0.207; **0.230 %** ext | 0.128; **0.160 %** ext | periods |
-| mismatch: sigma of 30 seeded samples (< 2 %) | 0.92; **0.87 %** ext | (tt only) | (tt only) | match |
-| mismatch_mean (project's, printed; +-0.5 %) | -0.21 % sch; **+1.10 %** ext, missed | | | match |
+| supply: shift of the implied mean, 0.8 to 1.0 V, worst of 0/27/70 C (< 1 % FS) | 0.129; **0.129 %** CI | 0.207; **0.247 %** CI | 0.128; **0.178 %** CI | periods |
+| mismatch: sigma of 30 seeded samples (< 2 %) | 0.92; **0.87 %** CI | (tt only) | (tt only) | match |
+| mismatch_mean (project's, printed; +-0.5 %) | -0.21 % sch; **+1.10 %** CI, missed | | | match |
 | startup (< 100 us) | 43.7; **44.7 us** ext | 66.0; **65.7 us** ext | 39.6; **39.4 us** ext | startup |
 | restart after a dip (project's, < 100 us) | **43.2 us** ext | **62.2 us** ext | **35.6 us** ext | startup_dip |
 | pair_mismatch (osc_pair alone, < 2 %) | **0.86 %** ext | (tt only) | (tt only) | pair_match |
 | pair_mismatch_mean (project's, printed; +-0.5 %) | **+1.84 %** ext, missed | | | pair_match |
-| pd_function (pd alone, 0 errors) | **0** ext | **0** ext | **0** ext | pd_sample (helper runs of 2026-12-22) |
+| pd_function (pd alone, 0 errors) | **0** CI | **0** CI | **0** CI | pd_sample |
 | enob, agreement; decimator bench, reset, flow | not built (the model and the RTL come next) | | | model, decim, flow |
 
 Bitstream mean over the 128-cycle window, closed loop (and as implied by the open-loop periods),
@@ -151,30 +154,31 @@ point-symmetric with Cr's bottom plate one Metal5 plate over its switch.  The pl
 
 ## Simulation budget (R2-4, R2-7)
 
-ngspice thread time of each bench as CI runs it, from the ext single-bench runs of 2026-12-22
-(ngspice's own analysis time; `bench/thread_table.py`), with about eight runs sharing the 8 cores:
+ngspice thread time of each bench in the CI run (`bench/thread_table.py`, ngspice's own analysis
+time; one ngspice a signoff job, at most 8 at once on the 8 cores):
 
-| bench | runs | thread s |
-|---|---|---|
-| cdc (3 corners: 3 open-loop runs of 8 edges, 3 closed-loop runs of 134 cycles each) | 18 | 5,390 (closed-loop runs 524-600 s each) |
-| periods (3 corners x 3 temperatures x 6 runs of 8 edges) | 54 | 1,770 |
-| match (30 samples, tt) | 30 | 1,070 |
-| pair_match (30 samples, tt, osc_pair.toml) | 30 | 1,050 |
-| startup (3 corners) | 3 | about 280 |
-| startup_dip (3 corners) | 3 | about 830 |
-| startup_open fault (startup at 3 corners, the reference never starts) | 3 | about 90 |
-| pd_sample (3 corners, pd.toml) | 3 | about 100 |
-| total | | about 10,600 s (2.9 h) |
+| configuration | part | bench | runs | thread s |
+|---|---|---|---|---|
+| bbpll_cdc | main | cdc (3 corners: 3 open-loop runs of 8 edges and 3 closed-loop runs of 134 cycles each) | 3 | 4,448 |
+| bbpll_cdc | main | periods (3 corners x 3 temperatures, 6 runs of 8 edges each) | 9 | 1,598 |
+| bbpll_cdc | main | match (30 samples, tt) | 30 | 779 |
+| bbpll_cdc | main | startup (3 corners) | 3 | 269 |
+| bbpll_cdc | main | startup_dip (3 corners) | 3 | 703 |
+| bbpll_cdc | startup_open fault | startup (3 corners; the reference never starts) | 3 | 33 |
+| osc_pair | main | pair_match (30 samples, tt) | 30 | 809 |
+| pd | main | pd_sample (3 corners) | 3 | 35 |
+| | | total | | **8,674 s (2.41 h)** |
 
-This is over R2-7's 2.5 h and leaves no room under the 3 h cap for the model bench; a
-closed-loop run takes 524-600 s of one thread with the cores shared (a 20 us closed-loop deck:
-26.2 s alone, 28-32 s with eight at once; 466 s estimated for a whole run alone), over the
-480 s asked.  Both stand in the pending list.  CI prints its own table, which is the measure.
+The closed-loop runs took 436-489 s of one thread each (tt 455 / 469 / 463, slow_cold 460 / 474 /
+489, fast_hot 451 / 475 / 436 s at 1.0 / 1.25 / 1.5 pF): eight of nine within R2-4's 480 s, one
+9 s over.  The summed 2.41 h is within R2-7's 2.5 h for what is built; under the issue's 3 h that
+leaves 0.59 h for the model bench, the decimator's bench and the flow, not shown yet.  Both stand
+in the pending list.  With more runs than cores the same figures grow: single-bench runs made
+beside each other (10-14 at once on 8 cores) took 524-600 s a closed-loop run (failure log).
 The cuts made, at their causes: the tolerances (25-30 %), open-loop records in cycles from a
-start with both rings alike (a third of each open-loop run), one ngspice a job (no
-oversubscription), four settling cycles instead of eight; what costs remains is the device count
-(236 PSP instances) and the edges of the phase detector and the three level shifters, about half
-of every run's time points.
+start with both rings alike (a third of each open-loop run), one ngspice a job, four settling
+cycles instead of eight; what costs remains is the device count (236 PSP instances) and the
+edges of the phase detector and the three level shifters, about half of every run's time points.
 
 ## Curves
 
