@@ -61,6 +61,14 @@ from the pad to the pair's SENS pin (cdc_core).
 | pd_function (pd alone, 0 errors) | **0** CI | **0** CI | **0** CI | pd_sample |
 | enob, agreement; decimator bench, reset, flow | not built (the model and the RTL come next) | | | model, decim, flow |
 
+**Repeatability.**  A second CI run on a clean clone at commit bbef7cd (2026-12-22, only the
+docs changed; exit 0, the same three verdicts, 1737 s, 8,913 thread-s) gave rise 28 at tt
+(29 here) and supply 0.161 / 0.242 / 0.173 % FS (0.129 / 0.247 / 0.178 here); every other row
+the same to the third digit.  Magic writes the extracted pair's elements in another order each
+run (the same 609 capacitors and devices with the same values: compared), so ngspice orders its
+matrix otherwise and the rounding differs: the bang-bang loop carries that at one count of 128,
+the open-loop periods at a few tenths of a ns.  Failure log.
+
 Bitstream mean over the 128-cycle window, closed loop (and as implied by the open-loop periods),
 ext:
 

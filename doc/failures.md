@@ -188,3 +188,10 @@ used the project's netlists and the kit's models in a folder under /tmp.
   first it printed 105 us (the window's length) although BS swung fully at 1.2 V from 72 us on:
   BS moves only when the code does, a few times in ten cycles there.  Fix: BS needs one full
   swing (a working shifter); CLK and SCO still three cycles.
+- **Two CI runs of the same circuit gave rise 29 and 28 at tt, and supply figures up to
+  0.03 % FS apart** (clean clones at 67e61b2 and bbef7cd, 2026-12-22, docs-only change between).
+  Cause: Magic writes the extracted pair's netlist in a different element order each run (the
+  same elements and values, compared), so ngspice's matrix is ordered otherwise; the bang-bang
+  loop and the open-loop periods carry the different rounding.  Not mended: a canonical order of
+  the extracted netlists (the pair's own, and signoff's extraction of the pd) would make the
+  figures repeat exactly; the spread is one count and a few tenths of a ns.
