@@ -179,7 +179,7 @@ time; one ngspice a signoff job, at most 8 at once on the 8 cores):
 
 The closed-loop runs took 436-489 s of one thread each (tt 455 / 469 / 463, slow_cold 460 / 474 /
 489, fast_hot 451 / 475 / 436 s at 1.0 / 1.25 / 1.5 pF): eight of nine within R2-4's 480 s, one
-9 s over.  The summed 2.41 h is within R2-7's 2.5 h for what is built; under the issue's 3 h that
+9 s over; the second CI run (Repeatability, above) took 454-518 s, three over, and 8,913 s in all.  The summed 2.41 h is within R2-7's 2.5 h for what is built; under the issue's 3 h that
 leaves 0.59 h for the model bench, the decimator's bench and the flow, not shown yet.  Both stand
 in the pending list.  With more runs than cores the same figures grow: single-bench runs made
 beside each other (10-14 at once on 8 cores) took 524-600 s a closed-loop run (failure log).
