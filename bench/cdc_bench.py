@@ -6,12 +6,16 @@ $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the cells), runs the
 $SIGNOFF_DIR, one folder and one ngspice thread a run, and prints its figures as
 `name = number`.
 
-1. Open loop (three runs, one after another): cdc_core with CODE driven from a source through
+The runs go one after another: signoff's own -j then sets how many ngspice run at once, so the
+cores are never oversubscribed (with 10-14 runs on 8 cores a run took 1.7x the thread time it
+takes with 8 or fewer: failure log).
+
+1. Open loop (three runs): cdc_core with CODE driven from a source through
    10 kohm, the sensor at 1.0 pF with code 0 and at 1.25 and 1.5 pF with code 1, both rings
    started alike (start_open.sp), 1 + 6 + 1 edges each.  They give the SCO's
    period at each load and the DCO's at both codes, which size the closed-loop runs and serve
    as the reference of the closed-minus-open check (DR-6).
-2. Closed loop (three runs, one sensor value a run, DR-5): cdc_core with Q = CODE, started near
+2. Closed loop (three runs, one sensor value each, DR-5): cdc_core with Q = CODE, started near
    lock from a defined state (start_state.sp: SENS, the pair's labelled LOAD and the phase
    detector's labelled latch nets by .ic, the bias solved by the operating point), SETTLE DCO
    cycles, then a WINDOW of 128 cycles.
@@ -28,7 +32,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,9 +52,6 @@ MARGIN = 1       # cycle run after the window (the SCO edge after the last DCO e
 SETUP = 1e-9     # s: the decimator register's window around the 1.2 V clock edge; the kit's
 HOLD = 1e-9      # sg13g2_dfrbp_1 asks at most 0.76 ns of setup and 0.09 ns of hold in its slow
                  # Liberty (1.08 V, 125 C)
-WORKERS = 1      # one ngspice at a time: signoff's own -j then sets how many run at once, so the
-                 # cores are never oversubscribed (with 10-14 runs on 8 cores a run took 1.7x the
-                 # thread time it takes with 8 or fewer: failure log)
 
 
 def env(name):
@@ -90,14 +90,6 @@ def run_ngspice(folder, deck_text):
     if rc != 0 or faults:
         raise RuntimeError(f"ngspice failed in {folder} (exit {rc}): {'; '.join(faults[:2])}")
     return wall, usage.ru_utime + usage.ru_stime
-
-
-def open_period(rises):
-    """Mean period of an open-loop ring over OPEN_NCYC cycles after OPEN_SKIP rising edges."""
-    need = decks.OPEN_SKIP + decks.OPEN_NCYC + 1
-    if len(rises) < need:
-        raise m.MeasureError(f"{len(rises)} rising edges in an open-loop run, {need} needed")
-    return m.mean_period(rises[decks.OPEN_SKIP:need])
 
 
 def tag(cs):
@@ -142,22 +134,17 @@ def main(argv):
     common = dict(header=header, netlist=netlist, vdd=vdd, vddd=vddd)
 
     # ---- 1. open loop ----
-    jobs = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for cs, code in open_cases:
-            folder = out / f"open_{tag(cs)}_code{code}"
-            text = decks.open_loop(cs_pf=cs, code=code, **common)
-            jobs[(cs, code)] = (folder, pool.submit(run_ngspice, folder, text))
     t_sco_open, t_dco_open = {}, {0: [], 1: []}
     thread_total = 0.0
-    for (cs, code), (folder, fut) in jobs.items():
-        wall, thread = fut.result()
+    for cs, code in open_cases:
+        folder = out / f"open_{tag(cs)}_code{code}"
+        wall, thread = run_ngspice(folder, decks.open_loop(cs_pf=cs, code=code, **common))
         thread_total += thread
         w = m.read_wrdata(folder / "wave.txt")
         sco = m.crossings(w["time"], w["v(xdut.sco_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
         dco = m.crossings(w["time"], w["v(xdut.clk_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
-        t_sco_open[cs] = open_period(sco)
-        t_dco_open[code].append(open_period(dco))
+        t_sco_open[cs] = m.open_period(sco)
+        t_dco_open[code].append(m.open_period(dco))
         print(f"wall_s_open_{tag(cs)} = {wall:.1f}")
         print(f"thread_s_open_{tag(cs)} = {thread:.1f}")
     t_dco0 = float(np.mean(t_dco_open[0]))
@@ -181,23 +168,16 @@ def main(argv):
             t_sco_open[cs] = t_sco_open[base] + k_sco * (cs - base)
 
     # ---- 2. closed loop ----
-    jobs = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for cs in cs_list:
-            folder = out / f"closed_{tag(cs)}"
-            # locked, the DCO's mean period is the SCO's; out of range the code beats and the
-            # DCO's mean period may lie anywhere between its own two, so the longer is taken;
-            # 2 % more covers the settling cycles and the closed-minus-open period (DR-6, < 0.1 %)
-            locked = t_dco0 <= t_sco_open[cs] <= t_dco1
-            t_dco = t_sco_open[cs] if locked else t_dco1
-            t_stop = (SETTLE + WINDOW + MARGIN + 1) * t_dco * 1.02
-            text = decks.closed_loop(cs_pf=cs, t_stop=t_stop, **common)
-            jobs[cs] = (folder, pool.submit(run_ngspice, folder, text))
-
     slips, ones, power, bit_err, period = {}, {}, {}, {}, {}
     for cs in cs_list:
-        folder, fut = jobs[cs]
-        wall, thread = fut.result()
+        folder = out / f"closed_{tag(cs)}"
+        # locked, the DCO's mean period is the SCO's; out of range the code beats and the
+        # DCO's mean period may lie anywhere between its own two, so the longer is taken;
+        # 2 % more covers the settling cycles and the closed-minus-open period (DR-6, < 0.1 %)
+        locked = t_dco0 <= t_sco_open[cs] <= t_dco1
+        t_dco = t_sco_open[cs] if locked else t_dco1
+        t_stop = (SETTLE + WINDOW + MARGIN + 1) * t_dco * 1.02
+        wall, thread = run_ngspice(folder, decks.closed_loop(cs_pf=cs, t_stop=t_stop, **common))
         thread_total += thread
         r = closed_loop_figures(m.read_wrdata(folder / "wave.txt"), vdd, vddd)
         slips[cs], ones[cs], power[cs], bit_err[cs], period[cs] = (

@@ -5,12 +5,14 @@ bench model on SENS and the decimator's input pins and wires as the 1.2 V output
 Q and CODE are one net, as in cdc; open, CODE comes from a source through 10 kohm.
 """
 
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-OPEN_SKIP = 1            # the first rising edge, from the released operating point (start_open.sp)
-OPEN_NCYC = 6            # whole cycles averaged in an open-loop run
 OPEN_LIMIT = 400e-6      # s: an open-loop run that has not made its edges by then has failed
 TMAX = 20e-9             # s: largest time step (the truncation tolerances place the edges)
 LOAD_NODE = "v(xdut.xosc.load)"   # the DCO's stage-1 node: a labelled net of osc_pair (R2-6)
@@ -66,9 +68,9 @@ tran 2n {t_stop:.6g} 0 {TMAX:g}
 
 
 def open_control(vdd):
-    """A transient that goes on in 2 us pieces until both rings have made OPEN_SKIP + OPEN_NCYC
-    + 1 rising edges (record length in cycles, R2-7), as periods.sp and match.sp do."""
-    need = OPEN_SKIP + OPEN_NCYC + 1
+    """A transient that goes on in 2 us pieces until both rings have made measure.OPEN_EDGES
+    rising edges (record length in cycles, R2-7), as periods.sp and match.sp do."""
+    need = measure.OPEN_EDGES
     return f"""\
 .control
 save time {' '.join(SAVED)}

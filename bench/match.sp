@@ -5,8 +5,8 @@
 * estimate equal Cb (1.00 pF), and both loaded nodes carry the same ESD pair and off-switch
 * replica.  signoff runs it once per seeded mismatch sample; each run starts from a defined
 * state, both rings alike (start_open.sp), and goes on in 2 us pieces until both rings have
-* made SKIP + NCYC + 1 rising edges.  match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco
-* in % from the mean periods over NCYC = 6 cycles after the first (SKIP = 1); the row takes its
+* made measure.OPEN_EDGES rising edges.  match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco
+* in % from the mean periods over six cycles after the first (measure.open_period); the row takes its
 * sigma over the samples.  The nominal offset
 * of the two loads (sensor and pad against the MIM array) moves the mean of the samples, not
 * their sigma.
@@ -30,6 +30,7 @@ XDIG vddd 0 bs clk sco digital_load
 
 .control
 set wall0 = `date +%s`
+* rising edges each ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
 let need = 1 + 6 + 1
 save time v(vdda) v(xdut.sco_a) v(xdut.clk_a)
 let tnext = 10u

@@ -2,8 +2,8 @@
 """Post script of the match deck: SCO-to-DCO frequency mismatch of one seeded sample.
 
 Reads match.txt from $SIGNOFF_DIR (both rings open loop with equal nominal loads) and prints
-mismatch_pct = (f_sco - f_dco) / f_dco in %, from the mean periods over NCYC cycles after the
-first SKIP rising edges; signoff takes its sigma over the samples.
+mismatch_pct = (f_sco - f_dco) / f_dco in %, from the open-loop record's mean periods
+(measure.open_period); signoff takes its sigma over the samples.
 """
 
 import os
@@ -13,8 +13,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
 
-SKIP = 1          # the first rising edge, from the released operating point (start_open.sp)
-NCYC = 6          # whole cycles averaged
 
 
 def main(argv):
@@ -27,10 +25,7 @@ def main(argv):
     for ring, node in (("sco", sco_node), ("dco", dco_node)):
         if node not in w:
             raise m.MeasureError(f"match.txt has no vector {node}")
-        rises = m.crossings(w["time"], w[node], vdd / 2, "rise", hyst=0.1 * vdd)
-        if len(rises) < SKIP + NCYC + 1:
-            raise m.MeasureError(f"{ring}: {len(rises)} rising edges, {SKIP + NCYC + 1} needed")
-        per[ring] = m.mean_period(rises[SKIP:SKIP + NCYC + 1])
+        per[ring] = m.open_period(m.crossings(w["time"], w[node], vdd / 2, "rise", hyst=0.1 * vdd))
     print(f"t_sco_us = {per['sco'] * 1e6:.5f}")
     print(f"t_dco_us = {per['dco'] * 1e6:.5f}")
     print(f"mismatch_pct = {m.frequency_mismatch_pct(per['sco'], per['dco']):.4f}")

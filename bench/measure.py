@@ -126,6 +126,22 @@ def mean_period(edges):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
+# Open-loop records (periods, match, pair_match, the cdc bench's open-loop runs): both rings start
+# alike from a held operating point (bench/start_open.sp); the first rising edge is left out and
+# OPEN_NCYC whole cycles after it are averaged.  The decks run until OPEN_EDGES rising edges.
+OPEN_SKIP = 1
+OPEN_NCYC = 6
+OPEN_EDGES = OPEN_SKIP + OPEN_NCYC + 1
+
+
+def open_period(rises):
+    """Mean period of an open-loop ring over OPEN_NCYC cycles after the first OPEN_SKIP edges."""
+    rises = np.asarray(rises, dtype=float)
+    if len(rises) < OPEN_EDGES:
+        raise MeasureError(f"{len(rises)} rising edges in an open-loop record, {OPEN_EDGES} needed")
+    return mean_period(rises[OPEN_SKIP:OPEN_EDGES])
+
+
 def phase_of(edges, times):
     """Unwrapped phase, in cycles, of an edge train at the given times.
 

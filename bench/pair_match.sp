@@ -7,9 +7,8 @@
 * block (schematic), as in the converter; its two outputs' own mismatch (0.2 % sigma, bias_char)
 * is in the figure too, which makes it a little pessimistic for the pair alone.
 * One seeded sample a run, from a defined state (both stage-1 nodes held high: SENS and the
-* labelled LOAD, as bench/start_open.sp), in 2 us pieces until both rings have made SKIP + NCYC
-* + 1 rising edges (as match.sp); match_post.py
-* prints mismatch_pct = (f_sco - f_dco)/f_dco, whose sigma over the samples is the row.
+* labelled LOAD, as bench/start_open.sp), in 2 us pieces until both rings have made
+* measure.OPEN_EDGES rising edges (as match.sp); match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco, whose sigma over the samples is the row.
 .include spice/osc_pair.sp
 .include spice/bias.sp
 .include spice/pd.sp
@@ -39,6 +38,7 @@ XWCA clk_a 0 cparasitic c=15f
 
 .control
 set wall0 = `date +%s`
+* rising edges each ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
 let need = 1 + 6 + 1
 save time v(vdda) v(sco_a) v(clk_a)
 let tnext = 10u

@@ -5,8 +5,8 @@
 * as the 1.2 V load.  For each supply, three runs: sensor 1.0 pF with code 0, 1.25 and 1.5 pF
 * with code 1.  Each starts from a defined state, both rings alike (start_open.sp: .ic, bias
 * solved by the operating point).  Record length in cycles, not seconds (R2-7): the run goes on
-* in 2 us pieces (stop/resume) until both rings have made SKIP + NCYC + 1 rising edges; the
-* post script leaves out the first (SKIP = 1) and averages NCYC = 6 whole cycles.
+* in 2 us pieces (stop/resume) until both rings have made measure.OPEN_EDGES rising edges; the
+* post script leaves out the first and averages six whole cycles (measure.open_period).
 * periods_post.py prints supply_shift_pct, the largest shift of the implied mean
 * (T_sco - T_dco0)/(T_dco1 - T_dco0) from 0.8 to 1.0 V at 1.0, 1.25 and 1.5 pF.
 .include ../spice/bias.sp
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 compose csv values 1.0 1.25 1.5
 compose codev values 0 1 1
-* rising edges each ring must make: SKIP + NCYC + 1, as periods_post.py counts them
+* rising edges each ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
 let need = 1 + 6 + 1
 foreach v 0.8 1.0
   let k = 0

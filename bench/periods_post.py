@@ -2,7 +2,7 @@
 """Post script of the periods deck: open-loop periods and the supply shift of the implied mean.
 
 Reads the deck's waveforms per_v{supply}_cs{pF}_code{0|1}.txt from $SIGNOFF_DIR.  Each
-ring's period is the mean over NCYC cycles after the first SKIP rising edges; the DCO's period at a
+ring's period is measure.open_period's (the open-loop record's cycles); the DCO's period at a
 code is the mean over the runs at that code.  Prints each period, the implied means
 (T_sco - T_dco0)/(T_dco1 - T_dco0) and supply_shift_pct, their largest move from 0.8 to 1.0 V.
 """
@@ -17,16 +17,11 @@ import measure as m  # noqa: E402
 
 SUPPLIES = (0.8, 1.0)
 LOADS = (1.0, 1.25, 1.5)
-SKIP = 1          # the first rising edge, from the released operating point (start_open.sp)
-NCYC = 6          # whole cycles averaged
 NAME = re.compile(r"per_v([0-9.]+)_cs([0-9.]+)_code([01])\.txt$")
 
 
 def ring_period(t, v, vdd):
-    rises = m.crossings(t, v, vdd / 2, "rise", hyst=0.1 * vdd)
-    if len(rises) < SKIP + NCYC + 1:
-        raise m.MeasureError(f"{len(rises)} rising edges, {SKIP + NCYC + 1} needed")
-    return m.mean_period(rises[SKIP:SKIP + NCYC + 1])
+    return m.open_period(m.crossings(t, v, vdd / 2, "rise", hyst=0.1 * vdd))
 
 
 def periods(folder):

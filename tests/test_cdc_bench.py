@@ -35,16 +35,16 @@ def test_a_clean_log_has_no_faults():
 
 
 def test_open_period_takes_the_cycles_after_the_settling_edges():
-    # the first OPEN_SKIP periods are longer (settling), the rest 2.5 us: one edge too few or
-    # too many left out would take a 3 us period in
-    skip, ncyc = decks.OPEN_SKIP, decks.OPEN_NCYC
-    rises = np.cumsum([1e-6] + [3.0e-6] * skip + [2.5e-6] * (ncyc + 3))
-    assert cdc_bench.open_period(rises) == pytest.approx(2.5e-6, rel=1e-9)
+    # the first OPEN_SKIP periods are longer (settling), the next OPEN_NCYC 2.5 us, the rest 2 us:
+    # one edge too few or too many left out, or one cycle too many, would take a 3 or 2 us in
+    skip, ncyc = m.OPEN_SKIP, m.OPEN_NCYC
+    rises = np.cumsum([1e-6] + [3.0e-6] * skip + [2.5e-6] * ncyc + [2.0e-6] * 3)
+    assert m.open_period(rises) == pytest.approx(2.5e-6, rel=1e-9)
 
 
 def test_open_period_refuses_a_short_record():
     with pytest.raises(m.MeasureError):
-        cdc_bench.open_period(np.arange(decks.OPEN_SKIP + decks.OPEN_NCYC) * 1e-6)
+        m.open_period(np.arange(m.OPEN_EDGES - 1) * 1e-6)
 
 
 def test_a_faster_sco_acts_as_a_smaller_sensor():

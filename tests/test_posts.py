@@ -100,16 +100,16 @@ def clock_from_rises(rises, vdd=0.9, edge=10e-9):
 
 
 def test_ring_period_averages_ncyc_cycles_after_the_first_edge():
-    # first period 3 us (the released start), six of 2.5 us, then 2 us: SKIP or NCYC one off
+    # first period 3 us (the released start), six of 2.5 us, then 2 us: the skip or the count one off
     # would take a 3 us or a 2 us period in
-    periods = [3.0e-6] * periods_post.SKIP + [2.5e-6] * periods_post.NCYC + [2.0e-6] * 3
+    periods = [3.0e-6] * m.OPEN_SKIP + [2.5e-6] * m.OPEN_NCYC + [2.0e-6] * 3
     rises = list(np.cumsum([0.5e-6] + periods))
     t, v = clock_from_rises(rises)
     assert periods_post.ring_period(t, v, 0.9) == pytest.approx(2.5e-6, rel=1e-6)
 
 
 def test_ring_period_refuses_a_short_record():
-    rises = list(np.cumsum([0.5e-6] + [2.5e-6] * (periods_post.SKIP + periods_post.NCYC - 1)))
+    rises = list(np.cumsum([0.5e-6] + [2.5e-6] * (m.OPEN_EDGES - 2)))
     t, v = clock_from_rises(rises)
     with pytest.raises(m.MeasureError):
         periods_post.ring_period(t, v, 0.9)
