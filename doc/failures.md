@@ -195,3 +195,13 @@ used the project's netlists and the kit's models in a folder under /tmp.
   loop and the open-loop periods carry the different rounding.  Not mended: a canonical order of
   the extracted netlists (the pair's own, and signoff's extraction of the pd) would make the
   figures repeat exactly; the spread is one count and a few tenths of a ns.
+- **Second pass of the pair's layout, from the helper's runs:** Magic's ext2spice looped for
+  12 minutes when a 0.05 um gap split the DCO half's VDDA spine from its well-tie strip and left
+  the well a floating net (the spine now overlaps the strip, and `make layout` runs Magic under
+  `timeout 300`); the four VBP decoupling devices' gates were open (LVS saw 4 x w=10 against
+  2 x w=20: a variable that the leg-chain code overwrote held the VBP trunk's end, now saved
+  first); 134 Via1 end-cap errors on 0.26 um terminal strips (each Via1 gets a 0.3 um Metal1
+  pad); TopMetal1 plates of the 5 um MIM units 1.4 um apart where 1.64 um is required (pitch
+  6.5 um); LU.b, N+ over 20 um from a substrate tie at the Cr switch, its code buffer and the
+  switch replica (ties added beside them); NW.e at the well-tie strip ends (strip shortened).
+  The stage devices were left mirror-symmetric about the axis, not interleaved: listed.

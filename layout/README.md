@@ -36,9 +36,11 @@
   the N1 trunk at y = -2 um: up through a via stack onto the array, and on Metal4 to the PAD combs
   of the ESD replica (the kit's diodevdd_2kv and diodevss_2kv, right of the array).
 - **SENS** mirrors LOAD's trunk and leaves on Metal4 to its pin at the block's left edge, with the
-  Cr switch's replica (off) beside the trunk. Run wiring (Magic, with the array's plates removed):
-  SENS 9.97 fF, LOAD 10.24 fF. Beyond its entry LOAD carries the array's own 38.4 fF (the 19
-  units' top-plate fringe in Magic's extraction, 15.5 fF of it to CRB, in parallel with Cr).
+  Cr switch's replica (off) beside the trunk. Run wiring (extracted, Magic, capacitance only, a
+  scratch extraction with the array's plates removed, 2026-12-22): SENS 9.97 fF, LOAD 10.24 fF.
+  Beyond its entry LOAD carries the array's own 38.4 fF (the 19 units' top-plate fringe in
+  Magic's extraction, 15.5 fF of it to CRB, in parallel with Cr; `python3 layout/couplings.py`
+  on the final layout, 2026-12-22).
 
 ## Checks and extraction
 - drc: the kit's KLayout deck, no violation. lvs: the kit's KLayout deck (signoff takes it for the
@@ -59,6 +61,7 @@ Nets between gates go up to Metal3 tracks at 0.66 um pitch, the latch nets and C
 gates, CK over the VSS rail away from the latch nets (1.31 fF of CK coupling on QM at the minimum
 pitch beside it; 0.37 fF now).  Every net is labelled with its schematic name, so the benches'
 start state (QM, QMB, QS, QSB) binds in the extracted cell.  Wiring: 2.2-2.6 fF a latch node,
-3.4 fF on CK, 21.9 fF in all (`signoff extract signoff/pd.toml pd`, 2026-12-22).  Pins are
+3.4 fF on CK, 21.9 fF in all (extracted, capacitance only: `signoff extract signoff/pd.toml pd`,
+2026-12-22).  Pins are
 inside the cell (ports on Metal1, D and CK on Metal3): the top level reaches them by via stacks.
 
