@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 4
 CROSSINGS := ss_hot_hi ff_cold_hi ff_hot_lo ss_cold_bcs ff_hot_wcs sf_tt fs_tt
 
-.PHONY: all setup test pytest signoff main open-sensor detuned-lock contributors crossings lock layout layout-osc_pair layout-pd clean
+.PHONY: all setup test pytest signoff main model ring-noise decim flow flow-png open-sensor detuned-lock contributors crossings lock layout layout-osc_pair layout-pd clean
 
 ## the analog blocks are SPICE sources; the drawn ones' GDS is built from their scripts
 all: layout
@@ -27,6 +27,27 @@ signoff: setup layout
 ## the main job: the whole circuit converting at the typical corner (1.0, 1.25, 1.5 pF)
 main: setup layout
 	$(SIGNOFF) sim $(CONFIG) cdc --corner tt
+
+## the loop model's parameters from block simulations and its ENOB (64 sensor values through the
+## sinc2 RTL) at the typical corner, with the error split (the extracted pair; about 5 min)
+model: setup layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+## outside CI: the ring's per-stage noise figures for the loop model, at the three corners
+ring-noise: setup
+	@for c in tt slow_cold fast_hot; do $(SIGNOFF) sim $(CONFIG) ring_noise --corner $$c || exit 1; done
+
+## the decimator's Icarus benches (signoff's decim bench): run folder build/decim, about 2 s
+decim:
+	$(PY) tb/run_decim.py
+
+## the sinc2 decimator through the kit's stock OpenROAD flow: run folder build/flow, about 5 min of one thread
+flow:
+	$(PY) flow/run.py
+
+## a PNG of the routed decimator (build/flow/sinc2_layout.png) from the flow's final GDS, KLayout in batch
+flow-png:
+	$${PYTHON_EXE:?PYTHON_EXE, the flow's Python with KLayout, is not set} flow/layout_png.py build/flow
 
 ## DR-7, outside CI: the whole circuit at the typical corner with the sensor missing
 open-sensor: setup layout

@@ -10,17 +10,24 @@ The runs go one after another: signoff's own -j then sets how many ngspice run a
 cores are never oversubscribed (with 10-14 runs on 8 cores a run took 1.7x the thread time it
 takes with 8 or fewer: failure log).
 
-1. Open loop (three runs): cdc_core with CODE driven from a source through
-   10 kohm, the sensor at 1.0 pF with code 0 and at 1.25 and 1.5 pF with code 1, both rings
-   started alike (start_open.sp), 1 + 6 + 1 edges each.  They give the SCO's
-   period at each load and the DCO's at both codes, which size the closed-loop runs and serve
-   as the reference of the closed-minus-open check (DR-6).
+1. Open loop (five runs): cdc_core with CODE driven from a source through 10 kohm and one ring
+   running while the other is held (its stage-1 node tied to VDDA): the SCO alone at 1.0, 1.25
+   and 1.5 pF, the DCO alone at code 0 and code 1, each from the held start (start_open.sp),
+   1 + 6 + 1 edges.  They size the closed-loop runs, serve as the reference of the
+   closed-minus-open check (DR-6) and give the loop model its parameters (bench/loop_model.py:
+   T = T0 + K*C, the DCO's loads CB and CR, the SCO's high share).
 2. Closed loop (three runs, one sensor value each, DR-5): cdc_core with Q = CODE, started near
    lock from a defined state (start_state.sp: SENS, the pair's labelled LOAD and the phase
    detector's labelled latch nets by .ic, the bias solved by the operating point), SETTLE DCO
    cycles, then a WINDOW of 128 cycles.
+3. The model (model/cdc_loop.sv in Icarus, noiseless) over the same 128 DCO periods, started
+   from the transistor run's phase (the SCO's falling edge after the window's first DCO edge)
+   and code (R2-9); agree_pct is the largest difference of the two means, in % of full scale.
+   For comparison, the model started at a fixed phase (half the SCO's period, code 0) prints
+   agree_unaligned_pct.
 
-Figures (rows in the locked limits): slips, rise_min, power_uw, bit_errors, conv_ms; and, per
+Figures (rows in the locked limits): slips, rise_min, power_uw, bit_errors, conv_ms, agree_pct;
+and, per
 sensor value, the ones count, the mean, power per block (DR-1), the closed-minus-open DCO
 period (DR-6) and each run's wall and thread time (DR-5, R2-4); thread_s, the sum.
 A run whose log holds a start state on a missing node, an out-of-range device or an error
@@ -39,12 +46,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
 import decks  # noqa: E402
+import loop_model  # noqa: E402
 
 CS_PF = (1.0, 1.25, 1.5)
-OPEN_CASES = ((1.0, 0), (1.25, 1), (1.5, 1))   # (sensor pF, code) of the open-loop runs
+# the open-loop runs: (running ring, sensor pF, code); the SCO's at each sensor value, the
+# DCO's at both codes (the held SCO's sensor value does not matter)
+OPEN_RUNS = (("sco", 1.0, 0), ("sco", 1.25, 0), ("sco", 1.5, 0), ("dco", 1.25, 0), ("dco", 1.25, 1))
 # DR-7, outside CI (`make open-sensor`): the sensor missing, only its lead stub of 1 fF on the pad
 OPEN_SENSOR_CS_PF = (0.001,)
-OPEN_SENSOR_OPEN_CASES = ((0.001, 0), (1.25, 1))
+OPEN_SENSOR_OPEN_RUNS = OPEN_RUNS + (("sco", 0.001, 0),)
 SETTLE = 4       # cycles before the window: the runs start half a period apart, near the locked
                  # phase, and the bias lines' start-up drift (tau about 1.5 cycles) is then 7 % spent
 WINDOW = 128
@@ -120,12 +130,39 @@ def parse_detune(argv):
     return [mean + 3 * sigma, mean - 3 * sigma]
 
 
+def open_loop_runs(out, common, runs):
+    """The open-loop runs, one ring at a time (decks.open_loop), one after another.
+
+    Returns ({sensor pF: SCO period}, {code: DCO period}, [the SCO's high share a run],
+    thread s); prints each run's wall and thread time.
+    """
+    vdd = common["vdd"]
+    t_sco, t_dco, duty, thread_total = {}, {}, [], 0.0
+    for ring, cs, code in runs:
+        name = f"open_{ring}_{tag(cs)}" if ring == "sco" else f"open_dco_code{code}"
+        folder = out / name
+        wall, thread = run_ngspice(folder, decks.open_loop(cs_pf=cs, code=code, ring=ring, **common))
+        thread_total += thread
+        w = m.read_wrdata(folder / "wave.txt")
+        node = decks.RUNS[ring]
+        rises = m.crossings(w["time"], w[node], vdd / 2, "rise", hyst=0.1 * vdd)
+        if ring == "sco":
+            t_sco[cs] = m.open_period(rises)
+            falls = m.crossings(w["time"], w[node], vdd / 2, "fall", hyst=0.1 * vdd)
+            duty.append(loop_model.high_share(rises[m.OPEN_SKIP:m.OPEN_EDGES], falls))
+        else:
+            t_dco[code] = m.open_period(rises)
+        print(f"wall_s_{name} = {wall:.1f}")
+        print(f"thread_s_{name} = {thread:.1f}")
+    return t_sco, t_dco, duty, thread_total
+
+
 def main(argv):
     t_start = time.monotonic()
     open_sensor = "--open-sensor" in argv
     detune = parse_detune(argv)
     cs_list = OPEN_SENSOR_CS_PF if open_sensor else CS_PF
-    open_cases = OPEN_SENSOR_OPEN_CASES if open_sensor else OPEN_CASES
+    open_runs = OPEN_SENSOR_OPEN_RUNS if open_sensor else OPEN_RUNS
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     out = Path(env("SIGNOFF_DIR"))
@@ -133,27 +170,18 @@ def main(argv):
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     common = dict(header=header, netlist=netlist, vdd=vdd, vddd=vddd)
 
-    # ---- 1. open loop ----
-    t_sco_open, t_dco_open = {}, {0: [], 1: []}
-    thread_total = 0.0
-    for cs, code in open_cases:
-        folder = out / f"open_{tag(cs)}_code{code}"
-        wall, thread = run_ngspice(folder, decks.open_loop(cs_pf=cs, code=code, **common))
-        thread_total += thread
-        w = m.read_wrdata(folder / "wave.txt")
-        sco = m.crossings(w["time"], w["v(xdut.sco_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
-        dco = m.crossings(w["time"], w["v(xdut.clk_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
-        t_sco_open[cs] = m.open_period(sco)
-        t_dco_open[code].append(m.open_period(dco))
-        print(f"wall_s_open_{tag(cs)} = {wall:.1f}")
-        print(f"thread_s_open_{tag(cs)} = {thread:.1f}")
-    t_dco0 = float(np.mean(t_dco_open[0]))
-    t_dco1 = float(np.mean(t_dco_open[1]))
+    # ---- 1. open loop, one ring at a time ----
+    t_sco_open, t_dco_open, duty, thread_total = open_loop_runs(out, common, open_runs)
+    t_dco0, t_dco1 = t_dco_open[0], t_dco_open[1]
     print(f"t_dco0_open_us = {t_dco0 * 1e6:.5f}")
     print(f"t_dco1_open_us = {t_dco1 * 1e6:.5f}")
     for cs in cs_list:
         print(f"t_sco_open_us_{tag(cs)} = {t_sco_open[cs] * 1e6:.5f}")
         print(f"mean_open_{tag(cs)} = {m.implied_mean(t_sco_open[cs], t_dco0, t_dco1):.5f}")
+    # the loop model's parameters, from the three in-range SCO runs and the DCO's two
+    fit = loop_model.fit_periods({c: t_sco_open[c] for c in CS_PF}, t_dco0, t_dco1)
+    params = loop_model.model_params(fit, float(np.mean(duty)))
+    loop_model.print_params(fit, params)
     if detune is not None:
         # DR-3, outside CI: 1.0 pF at slow_cold, 1.5 pF at fast_hot, the SCO detuned by the
         # match bench's mean +- 3 sigma as an equivalent sensor offset
@@ -168,7 +196,7 @@ def main(argv):
             t_sco_open[cs] = t_sco_open[base] + k_sco * (cs - base)
 
     # ---- 2. closed loop ----
-    slips, ones, power, bit_err, period = {}, {}, {}, {}, {}
+    slips, ones, power, bit_err, period, agree = {}, {}, {}, {}, {}, {}
     for cs in cs_list:
         folder = out / f"closed_{tag(cs)}"
         # locked, the DCO's mean period is the SCO's; out of range the code beats and the
@@ -204,7 +232,19 @@ def main(argv):
 
         print(f"sco_edges_per_512_{t} = {r['sco_per_512']:.1f}")
 
-    print(f"thread_s = {thread_total:.1f}")
+        # ---- 3. the model over the same window, from the run's phase and code (R2-9) ----
+        ones_model = loop_model.run_window(folder / "model", params, cs, r["phase0"], r["code0"], WINDOW)
+        t_sco_model = params["T0"] + params["K"] * cs * 1e-12
+        ones_fixed = loop_model.run_window(folder / "model_fixed", params, cs, 0.5 * t_sco_model, 0, WINDOW)
+        agree[cs] = 100.0 * abs(ones_model - r["ones"]) / WINDOW
+        print(f"start_phase_ns_{t} = {r['phase0'] * 1e9:.1f}")
+        print(f"start_code_{t} = {r['code0']}")
+        print(f"ones_model_{t} = {ones_model}")
+        print(f"agree_pct_{t} = {agree[cs]:.3f}")
+        print(f"agree_unaligned_pct_{t} = {100.0 * abs(ones_fixed - r['ones']) / WINDOW:.3f}")
+
+    print(f"thread_s_ngspice = {thread_total:.1f}")
+    print(f"thread_s = {loop_model.threads():.1f}")        # every child: ngspice and Icarus
     print(f"wall_s = {time.monotonic() - t_start:.0f}")
     if detune is not None:
         print(f"detuned_slips = {sum(slips.values())}")
@@ -216,6 +256,7 @@ def main(argv):
     print(f"power_uw = {max(power.values()) * 1e6:.4f}")
     print(f"bit_errors = {sum(bit_err.values())}")
     print(f"conv_ms = {512 * period[1.25] * 1e3:.4f}")
+    print(f"agree_pct = {max(agree.values()):.3f}")
 
 
 def closed_loop_figures(w, vdd, vddd):
@@ -249,9 +290,12 @@ def closed_loop_figures(w, vdd, vddd):
     else:
         code_window = None
     sco_in = np.count_nonzero((sco >= win[0]) & (sco < win[-1]))
+    # the window's start state for the model (R2-9): the SCO's next falling edge, the first code
+    sco_falls = m.crossings(t, w["v(xdut.sco_a)"], vdd / 2, "fall", hyst=0.1 * vdd)
+    phase0, code0 = loop_model.start_state(win, sco_falls, int(code_mid[0] > vdd / 2))
     return dict(slips=m.phase_slips(win, sco), ones=ones, sco_per_512=512.0 * sco_in / WINDOW, bit_errors=errors,
                 power=sum(blocks.values()), blocks=blocks, period=m.mean_period(win),
-                code_window=code_window)
+                code_window=code_window, phase0=phase0, code0=code0)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 
 Both instantiate cdc_core (spice/cdc.sp) with an ammeter in each block's VDDA pin, the sensor
 bench model on SENS and the decimator's input pins and wires as the 1.2 V outputs' load.  Closed,
-Q and CODE are one net, as in cdc; open, CODE comes from a source through 10 kohm.
+Q and CODE are one net, as in cdc; open, CODE comes from a source through 10 kohm, and one ring
+runs while the other is held (its stage-1 node tied to VDDA through 10 kohm): the loop model's
+periods are each ring's own, with no pull from the other ring (the plan's second review, case 2).
 """
 
 import sys
@@ -32,10 +34,19 @@ wrdata wave.txt {' '.join(SAVED)}
 """
 
 
-def body(header, netlist, vdd, vddd, cs_pf, closed, code=0):
+# the held ring's stage-1 node, tied to VDDA (start_open.sp starts both rings there): SENS is a
+# port; LOAD is osc_pair's labelled net, reached by its flattened name (R2-6)
+HOLD = {"sco": "RHOLD sens vdda 10k   $ the SCO held: stage 1's node at VDDA, the ring static",
+        "dco": "RHOLD xdut.xosc.load vdda 10k   $ the DCO held: LOAD at VDDA, the ring static"}
+RUNS = {"sco": "v(xdut.sco_a)", "dco": "v(xdut.clk_a)"}     # each ring's buffered output
+
+
+def body(header, netlist, vdd, vddd, cs_pf, closed, code=0, hold=None):
     start = "start_state.sp" if closed else "start_open.sp"
     code_src = ("* closed loop: Q and CODE are one net, as in cdc" if closed else
                 f"VCODE vcode 0 {code * vdd:g}\nRCODE vcode code 10k   $ the code's source impedance")
+    if hold is not None:
+        code_src += "\n" + HOLD[hold]
     q_net = "code" if closed else "q"
     return f"""\
 .include {header}
@@ -67,44 +78,47 @@ tran 2n {t_stop:.6g} 0 {TMAX:g}
 {WRITE_AND_END}"""
 
 
-def open_control(vdd):
-    """A transient that goes on in 2 us pieces until both rings have made measure.OPEN_EDGES
-    rising edges (record length in cycles, R2-7), as periods.sp and match.sp do."""
-    need = measure.OPEN_EDGES
+def until_edges(node, vdd, need, limit, first, step="2u", tstep="2n"):
+    """A transient that runs to `first`, then goes on in `step` pieces until `node` has made
+    `need` rising edges through vdd/2 (a record length in cycles, R2-7) or `limit` is near."""
     return f"""\
-.control
-save time {' '.join(SAVED)}
-let tnext = 10u
+let tnext = {first}
 stop when time > $&tnext
-tran 2n {OPEN_LIMIT:g} 0 {TMAX:g}
+tran {tstep} {limit:g} 0 {TMAX:g}
 let done = 0
 while done = 0
-  let xs = v(xdut.sco_a) gt {vdd / 2:g}
-  let xd = v(xdut.clk_a) gt {vdd / 2:g}
-  let n = length(xs)
-  let es = mean((xs[1,n-1] - xs[0,n-2]) gt 0)*(n-1)
-  let ed = mean((xd[1,n-1] - xd[0,n-2]) gt 0)*(n-1)
-  if es ge {need}
-    if ed ge {need}
-      let done = 1
-    end
+  let xr = {node} gt {vdd / 2:g}
+  let n = length(xr)
+  let er = mean((xr[1,n-1] - xr[0,n-2]) gt 0)*(n-1)
+  if er ge {need}
+    let done = 1
   end
-  if tnext gt {OPEN_LIMIT - 10e-6:g}
+  if tnext gt {limit - 10e-6:g}
     let done = 1
   end
   if done = 0
-    let tnext = tnext + 2u
+    let tnext = tnext + {step}
     delete all
     stop when time > $&tnext
     resume
   end
 end
-{WRITE_AND_END}"""
+"""
 
 
-def open_loop(header, netlist, vdd, vddd, cs_pf, code):
-    return (f"* cdc open loop: sensor {cs_pf} pF, code {code}\n"
-            + body(header, netlist, vdd, vddd, cs_pf, closed=False, code=code) + open_control(vdd))
+def open_control(vdd, ring):
+    """A transient until the running ring has made measure.OPEN_EDGES rising edges, as
+    periods.sp and match.sp do with both rings."""
+    return (f".control\nsave time {' '.join(SAVED)}\n"
+            + until_edges(RUNS[ring], vdd, measure.OPEN_EDGES, OPEN_LIMIT, "10u") + WRITE_AND_END)
+
+
+def open_loop(header, netlist, vdd, vddd, cs_pf, code, ring):
+    """One ring running open loop (ring = "sco" or "dco"), the other held."""
+    other = {"sco": "dco", "dco": "sco"}[ring]
+    return (f"* cdc open loop, the {ring} alone: sensor {cs_pf} pF, code {code}\n"
+            + body(header, netlist, vdd, vddd, cs_pf, closed=False, code=code, hold=other)
+            + open_control(vdd, ring))
 
 
 def closed_loop(header, netlist, vdd, vddd, cs_pf, t_stop):

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Thread-seconds table of a signoff run (R2-4, R2-7): ngspice thread time and wall time per bench.
+"""Thread-seconds table of a signoff run (R2-4, R2-7): thread time and wall time per bench.
 
 Reads every run folder under build/signoff (or the folders given): a deck's run.log and a command
 bench's command.log.  A deck reports its ngspice thread time by `rusage time` after each analysis
 ("Total analysis time (seconds) = X", ngspice's own CPU time of that analysis); a command bench
-prints `thread_s = X` (the CPU time of all its ngspice runs).  Both print `wall_s = X`.
+prints `thread_s = X` (the CPU time of all the tools it ran: ngspice, Icarus, the flow).  Both print `wall_s = X`.
 Prints one line per configuration, part (main run or a planted fault) and bench: runs, summed
 thread s, summed wall s; then the total thread time.  A run log with no thread time, or with a
 number that does not parse, is an error (exit 1): the table is never partial.
@@ -87,7 +87,7 @@ def main(argv):
     for (config, part, bench), (runs, thread, wall) in sorted(rows.items()):
         print(f"{config:24} {part:22} {bench:16} {runs:5d} {thread:10.0f} {wall:10.0f}")
     total = sum(row[1] for row in rows.values())
-    print(f"total ngspice thread time: {total:.0f} s ({total / 3600:.2f} h)")
+    print(f"total thread time: {total:.0f} s ({total / 3600:.2f} h)")
     return 0
 
 

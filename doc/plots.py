@@ -4,9 +4,10 @@
     python3 doc/plots.py [SPEC_FOLDER [NETLIST]]
 
 SPEC_FOLDER is the `spec` folder of a whole `signoff run` (default build/signoff/bbpll_cdc/spec).
-It reads cdc/CORNER/command.log (means, closed loop and implied by the open-loop periods),
-cdc/tt/closed_c1p25/wave.txt and startup/tt/start.txt, and writes transfer.png, lock_tt.png and
-startup_tt.png.  NETLIST, written into each title, says what ran (default: the ring pair and the
+It reads cdc/CORNER/command.log (means: closed loop, implied by the open-loop periods, and the
+model's over the same window), cdc/tt/closed_c1p25/wave.txt, startup/tt/start.txt and
+model/CORNER/model/words_all.txt (the model bench's words), and writes transfer.png,
+lock_tt.png, startup_tt.png and enob.png.  NETLIST, written into each title, says what ran (default: the ring pair and the
 phase detector extracted, as every whole-circuit bench runs them).
 Needs matplotlib (requirements-docs.txt); CI does not draw plots.
 """
@@ -52,8 +53,13 @@ def transfer(spec):
         implied = [f.get(f"mean_open_{t}") for t in tags]
         if None in closed or None in implied:
             raise SystemExit(f"{log}: a mean is missing")
+        model = [f.get(f"ones_model_{t}") for t in tags]
+        if None in model:
+            raise SystemExit(f"{log}: a model count is missing")
         line, = ax.plot(CS_PF, closed, "o-", label=f"{corner}: closed loop, 128 cycles")
         ax.plot(CS_PF, implied, "x--", color=line.get_color(), label=f"{corner}: open-loop periods")
+        ax.plot(CS_PF, [c / 128 for c in model], "s", mfc="none", ms=9, color=line.get_color(),
+                label=f"{corner}: model, same window")
         drawn += 1
     if not drawn:
         raise SystemExit(f"no cdc run under {spec}")
@@ -105,6 +111,33 @@ def startup(spec):
     fig.savefig(OUT / "startup_tt.png", dpi=90)
 
 
+def enob(spec):
+    fig, ax = plt.subplots(figsize=FIG)
+    drawn = 0
+    for corner in CORNERS:
+        words = spec / "model" / corner / "model" / "words_all.txt"
+        log = spec / "model" / corner / "command.log"
+        if not words.exists():
+            continue
+        f = figures(log)
+        rows = [ln.split() for ln in words.read_text().splitlines() if ln and not ln.startswith("#")]
+        cs = [float(r[0]) for r in rows]
+        err = [float(r[2]) * 1e6 for r in rows]
+        ax.plot(cs, err, ".-", lw=0.7, label=f"{corner}: ENOB {f['enob_bits']:.2f} bits")
+        drawn += 1
+    if not drawn:
+        raise SystemExit(f"no model run under {spec}")
+    ax.set_xlabel("sensor capacitance (pF)")
+    ax.set_ylabel("word error (ppm of FS)")
+    ax.set_title("Word error against the noiseless transfer, 512-cycle sinc2 words\n"
+                 "(model with .noise estimates, parameters from the extracted pair; model bench)",
+                 fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "enob.png", dpi=90)
+
+
 def main(argv):
     global NETLIST
     spec = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/bbpll_cdc/spec")
@@ -112,6 +145,7 @@ def main(argv):
     transfer(spec)
     lock(spec)
     startup(spec)
+    enob(spec)
 
 
 if __name__ == "__main__":

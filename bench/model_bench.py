@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""model bench: the loop model's parameters from block simulations, and its resolution (ENOB).
+
+A command bench of signoff, run once for each corner with the converter's cells (bias, the
+drawn ring pair, the drawn phase detector, the level shifters) through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; no parameter is typed in.
+
+1. Periods: the cdc bench's five open-loop runs, one ring at a time (the SCO alone at 1.0, 1.25
+   and 1.5 pF, the DCO alone at code 0 and 1): T = T0 + K*C through the SCO's, the DCO's loads
+   CB and CR in the sensor's farads, the SCO's high share (bench/loop_model.py).
+2. Noise: .noise of the ring's starving devices, legs and the bias output that feeds them, at
+   the corner's bias point, and the stages' shares of the period (bench/ring_noise.py).  ngspice
+   has no periodic noise analysis: the jitter and flicker terms are an estimate from .noise.
+   They become the model's noise terms (loop_model.noise_params): the stages' own white noise as
+   period jitter, their own flicker, and the legs' common term (white floor and 1/f, with the
+   legs' pole; R2-10).
+3. ENOB: the model (model/cdc_loop.sv) driving the sinc2 RTL (rtl/sinc2.sv) in Icarus, 64 sensor
+   values from 1.0 to 1.5 pF, one 512-cycle word each (the value held for two words, the second
+   taken), rms error against the noiseless transfer (Cs - CB)/CR; span = 0.5 pF / CR.  The same
+   record with one term at a time gives the error split (DR-2): quantisation, own white, own
+   flicker, the legs' common white and common flicker; and the record with all but the common
+   term shows that term's weight (R2-10).
+
+Figures: enob_bits (rows enob, enob_stretch) and, beside it, the model's parameters, the error
+of each term alone and its share of the summed variance, and thread_s (the ngspice and Icarus
+thread time).
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cdc_bench  # noqa: E402
+import loop_model as lm  # noqa: E402
+import ring_noise  # noqa: E402
+
+NCS = 64
+CS_PF = np.linspace(1.0, 1.5, NCS)
+SEED = 1
+WORDS = 3 + 2 * NCS          # the record: three settling words, then two words a value
+# the error split's records: which noise terms each one keeps
+TERMS = {
+    "all":            ("SIG_W", "B_OWN", "A_COM", "B_COM"),
+    "quantisation":   (),
+    "own_white":      ("SIG_W",),
+    "own_flicker":    ("B_OWN",),
+    "common_white":   ("A_COM",),
+    "common_flicker": ("B_COM",),
+    "no_common":      ("SIG_W", "B_OWN"),
+}
+
+
+def main():
+    t_start = time.monotonic()
+    header = cdc_bench.env("SIGNOFF_HEADER")
+    netlist = cdc_bench.env("SIGNOFF_NETLIST")
+    out = Path(cdc_bench.env("SIGNOFF_DIR"))
+    vdd = float(cdc_bench.env("SIGNOFF_VDD"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    common = dict(header=header, netlist=netlist, vdd=vdd, vddd=vddd)
+
+    # ---- 1. periods, one ring at a time ----
+    t_sco, t_dco, duty, _ = cdc_bench.open_loop_runs(out, common, cdc_bench.OPEN_RUNS)
+    fit = lm.fit_periods(t_sco, t_dco[0], t_dco[1])
+    params = lm.model_params(fit, float(np.mean(duty)))
+    lm.print_params(fit, params)
+
+    # ---- 2. noise terms (an estimate from .noise) ----
+    t_mid = fit["T0"] + fit["K"] * (fit["CB"] + 0.5 * fit["CR"])   # the locked period, mid-range
+    res = ring_noise.characterise(out / "noise", header, netlist, vdd)
+    own, common_term = lm.ring_figures(res)
+    noise = lm.noise_params(own, common_term, t_mid)
+    for (k, side), st in sorted(own.items()):
+        print(f"stage_weight_s{k}_{side.lower()} = {st['weight']:.4f}")
+    print(f"thread_s_noise = {sum(res['thread_s'].values()):.1f}")
+    print(f"model_sig_w_ns = {noise['SIG_W'] * 1e9:.4f}")
+    print(f"model_b_own = {noise['B_OWN']:.4e}")
+    print(f"model_a_com = {noise['A_COM']:.4e}")
+    print(f"model_b_com = {noise['B_COM']:.4e}")
+    print(f"model_f_pole_khz = {noise['F_POLE'] * 1e-3:.3f}")
+    print(f"stage_weight_sum = {noise['weight_sum']:.4f}")
+    for key in ("SIG_W", "B_OWN", "A_COM", "B_COM", "F_POLE"):
+        params[key] = noise[key]
+
+    # ---- 3. ENOB and its split ----
+    f_min = 1.0 / (WORDS * 512 * t_mid)          # the record's length: the lowest flicker pole
+    span = 0.5e-12 / fit["CR"]
+    print(f"span_fs = {span:.5f}")
+    print(f"f_min_hz = {f_min:.3f}")
+    icarus0 = lm.threads()
+    var = {}
+    for name, keep in TERMS.items():
+        p = {k: v for k, v in params.items()
+             if k not in ("SIG_W", "B_OWN", "A_COM", "B_COM") or k in keep}
+        words = lm.run_words(out / "model" / name, p, list(CS_PF), SEED, f_min)
+        err = lm.word_errors(words, CS_PF, fit["CB"], fit["CR"])
+        var[name] = float(np.mean(err ** 2))
+        print(f"rms_error_ppm_{name} = {np.sqrt(var[name]) * 1e6:.3f}")
+        print(f"enob_bits_{name} = {lm.enob(err, span):.3f}")
+        if name == "all":
+            enob_all = lm.enob(err, span)
+            np.savetxt(out / "model" / "words_all.txt",
+                       np.column_stack([CS_PF, words, err]), fmt=["%.6f", "%d", "%.4e"],
+                       header="cs_pf word error_fs (the model at this corner, all terms)")
+    parts = ("quantisation", "own_white", "own_flicker", "common_white", "common_flicker")
+    total = sum(var[k] for k in parts)
+    for k in parts:
+        print(f"share_pct_{k} = {100.0 * var[k] / total:.2f}")
+    icarus = lm.threads() - icarus0
+    print(f"thread_s_icarus = {icarus:.1f}")
+    print(f"thread_s = {lm.threads():.1f}")        # every child: ngspice and Icarus
+    print(f"wall_s = {time.monotonic() - t_start:.0f}")
+    print(f"enob_bits = {enob_all:.3f}")
+
+
+if __name__ == "__main__":
+    main()

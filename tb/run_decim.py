@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""decim bench: compiles and runs the sinc2 decimator's two Icarus benches and prints their figures.
+
+  tb/tb_decim.sv        the decimator driven by the loop model, each word checked   -> failures
+  tb/tb_sinc2_reset.sv  reset from an all-unknown start                             -> unknown_outputs
+
+Works in $SIGNOFF_DIR if set, else build/decim (compile and run logs there), on the sources
+beside this script (a patched copy of the project runs its own).  Prints "failures = N" and
+"unknown_outputs = N", info lines that start with '#', and last "thread_s = X" (the CPU time of
+its iverilog and vvp runs) and "wall_s = X", which bench/thread_table.py reads from every command
+bench's log.  Exits non-zero when a compile or run fails or an expected line is missing or
+garbled: no figure is printed then.
+"""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# bench name, top module, sources (from the root), figures that its output must hold once each
+BENCHES = [
+    ("decim", "tb_decim", ["rtl/sinc2.sv", "model/cdc_loop.sv", "tb/tb_decim.sv"], ["failures"]),
+    ("reset", "tb_sinc2_reset", ["rtl/sinc2.sv", "tb/tb_sinc2_reset.sv"],
+     ["unknown_before_reset", "samples", "unknown_outputs"]),
+]
+MAX_SHOWN = 12                    # FAIL lines echoed; all of them are in the bench's log
+LINE = re.compile(r"^([a-z_]+) = (.*)$")
+
+
+class BenchError(Exception):
+    """A bench that did not run to its end, or whose output can't be read."""
+
+
+def parse(text, names):
+    """{name: int} of the lines "name = N" in a bench's output, N a whole number >= 0, each of the
+    names exactly once; a name missing, printed twice or followed by anything else is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match or match[1] not in names:
+            continue
+        if match[1] in found:
+            raise BenchError(f"'{match[1]}' printed twice")
+        if not re.fullmatch(r"\d+", match[2].strip()):
+            raise BenchError(f"'{line.strip()}' is not a whole number of at least 0")
+        found[match[1]] = int(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no line '{missing[0]} = N' in the bench's output")
+    return found
+
+
+def children_cpu():
+    """User and system CPU seconds of the finished child processes (iverilog, vvp)."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
+def run_bench(name, top, sources, names, folder):
+    """Compile and run one bench in folder; its figures, or BenchError."""
+    vvp = folder / f"{top}.vvp"
+    vvp.unlink(missing_ok=True)
+    missing = [src for src in sources if not (ROOT / src).is_file()]
+    if missing:
+        raise BenchError(f"{name}: no file {missing[0]}")
+    compile_cmd = ["iverilog", "-g2012", "-s", top, "-o", str(vvp)] + [str(ROOT / src) for src in sources]
+    done = subprocess.run(compile_cmd, capture_output=True, text=True)
+    (folder / f"{top}.compile.log").write_text(" ".join(compile_cmd) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0 or not vvp.is_file():
+        raise BenchError(f"{name}: iverilog exit {done.returncode}; see {folder / (top + '.compile.log')}")
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
+    (folder / f"{top}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{name}: vvp exit {done.returncode}; see {folder / (top + '.log')}")
+    if "$finish called" not in done.stdout + done.stderr:
+        raise BenchError(f"{name}: the bench stopped before its $finish; see {folder / (top + '.log')}")
+    return parse(done.stdout, names), done.stdout
+
+
+def main():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"run_decim: {tool} is not on PATH", file=sys.stderr)
+            return 1
+    start, cpu = time.monotonic(), children_cpu()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "decim")
+    folder.mkdir(parents=True, exist_ok=True)
+    figures, outputs = {}, {}
+    try:
+        for name, top, sources, names in BENCHES:
+            figures[name], outputs[name] = run_bench(name, top, sources, names, folder)
+        if figures["reset"]["unknown_before_reset"] == 0:
+            raise BenchError("reset: the outputs were known before reset, so the start was not unknown")
+    except BenchError as problem:
+        print(f"run_decim: {problem}", file=sys.stderr)
+        return 1
+    shown = [line for line in outputs["decim"].splitlines() if line.endswith("FAIL")]
+    for line in shown[:MAX_SHOWN]:
+        print(f"# {line}")
+    if len(shown) > MAX_SHOWN:
+        print(f"# ... {len(shown) - MAX_SHOWN} more FAIL lines in {folder / 'tb_decim.log'}")
+    for line in outputs["decim"].splitlines():
+        if line.startswith(("case ", "words not reached")):
+            print(f"# {line}")
+    reset = figures["reset"]
+    print(f"# reset: {reset['samples']} samples of 21 output bits (two decimators), "
+          f"{reset['unknown_before_reset']} of 21 unknown before reset")
+    print(f"failures = {figures['decim']['failures']}")
+    print(f"unknown_outputs = {reset['unknown_outputs']}")
+    print(f"thread_s = {children_cpu() - cpu:.2f}")
+    print(f"wall_s = {time.monotonic() - start:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

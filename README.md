@@ -8,12 +8,15 @@ stage 1, the digitally controlled oscillator (DCO) carries a MIM base load and a
 whose bottom plate is switched by the code. A static master-slave flip-flop clocked by the DCO
 samples the SCO; its output steers the reference load and is the code, so the bitstream mean
 tracks where the sensor lies between the DCO's two loads, with first-order noise shaping. A sinc2
-decimator (later) makes one word per 512 DCO cycles, about 1.3 ms.
+decimator on the chip's 1.2 V standard cells makes one word per 512 DCO cycles, about 1.3 ms, and
+a real-number SystemVerilog model of the loop serves the chip's simulations.
 
 Status: every analog block is built on transistors; the ring pair and the phase detector are drawn
 (Magic, from the kit's device generators) and every whole-circuit bench runs them extracted. The
-loop model, the sinc2 decimator and its flow, and the parts that come with them are not built yet:
-they, and everything else not met or not built, stand in `signoff/pending`, which CI prints.
+loop model takes its parameters from block simulations at each corner (periods with one ring
+running at a time, .noise of the ring's devices and legs) and gives the ENOB; the sinc2 decimator
+has its self-checking bench around the model, a reset test and a run through the kit's stock
+OpenROAD flow. What is not met stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -54,8 +57,10 @@ beside extracted (this revision), each with the run that made it; the review tab
   locked limits. Its last line is the verdict; **only SIGNOFF PASS is signed off**. SIGNOFF OPEN
   means that everything that failed stands in `signoff/pending`.
 - ngspice (with the kit's OSDI models, loaded by signoff), the IHP SG13G2 kit under $PDK_ROOT,
-  Magic (drawing and extraction), KLayout and Netgen (signoff's DRC and LVS), Python 3 with the
-  packages pinned in requirements.txt (numpy, pytest), make.
+  Magic (drawing and extraction), KLayout and Netgen (signoff's DRC and LVS), Icarus Verilog
+  (iverilog, vvp: the model and the decimator's benches; CI installs the Debian package if it is
+  missing), Yosys and OpenROAD-flow-scripts at $FLOW_HOME (the decimator's flow), Python 3 with
+  the packages pinned in requirements.txt (numpy, pytest), make.
 
 ## Commands
 
@@ -63,6 +68,11 @@ beside extracted (this revision), each with the run that made it; the review tab
 make test          # the project's test command (CI): pytest, the layouts, then `signoff run` whole on each configuration in signoff/
 make main          # the whole circuit converting at tt, 1.0/1.25/1.5 pF, extracted core (about 30 min of one thread)
 make layout        # build/layout/osc_pair.gds (+ its extracted netlist) and build/layout/pd.gds
+make model         # the loop model's parameters and ENOB at tt (the model bench, about 4 min)
+make ring-noise    # outside CI: the ring's per-stage .noise figures at the three corners
+make decim         # the decimator's Icarus benches (about 2 s)
+make flow          # the decimator through the kit's stock OpenROAD flow (about 5 min of one thread)
+make flow-png      # a PNG of the routed decimator from the flow's GDS
 make detuned-lock  # DR-3, outside CI: the loop locks with the SCO detuned by the mismatch's mean +- 3 sigma
 make contributors  # DR-4, outside CI: each device group's share of the ring-to-ring mismatch
 make crossings     # outside CI: each block's bench at the crossings of the ranges; power-up in either order
@@ -85,4 +95,7 @@ time of every bench (`bench/thread_table.py`), the pending list and its own wall
 - `tests/`: pytest tests of the measurement and bench code (inputs in tests/cases/), the planted
   faults (tests/faults/).
 - `doc/`: the datasheet, the review table, the failure log, PNG plots and their generators.
-- `model/`: the description of the loop model to come.
+- `model/`: the loop model (`cdc_loop.sv`) and its description.
+- `rtl/`: the sinc2 decimator (`sinc2.sv`). `tb/`: the Icarus benches (the decimator's bench and
+  reset test with their runner, the model's window and word benches). `flow/`: the decimator's
+  stock-flow script, its configuration and constraints.

@@ -205,3 +205,30 @@ used the project's netlists and the kit's models in a folder under /tmp.
   6.5 um); LU.b, N+ over 20 um from a substrate tie at the Cr switch, its code buffer and the
   switch replica (ties added beside them); NW.e at the well-tie strip ends (strip shortened).
   The stage devices were left mirror-symmetric about the axis, not interleaved: listed.
+
+## The loop model, the decimator and their benches (issue of the model, 2026-12-22)
+
+- **The model's own flicker term had no effect in the model bench** (its record came out equal to
+  the quantisation-only one, 8.18 ppm at tt): numpy 2 writes a float64 as `np.float64(2.97e-10)`,
+  the bench passed that text to `iverilog -P`, and Icarus prints "invalid value specified for
+  defparam" yet exits 0 and keeps the default, 0.  Fix: parameters are written as plain numbers,
+  a name or value that is not a finite number fails, and any "error" or "warning" in the
+  compiler's output fails the run (tests/test_loop_model.py).  With it, ENOB at tt went from
+  8.75 to 8.41 bits.
+- **The model never ran again after `run` fell** (a supply dip stopped the rings for good: 44 DCO
+  edges before a dip and after it, from the decimator helper's bench).  Fix: each ring's process
+  waits for `run` to rise again and restarts from PHASE0 and CODE0.
+- **From an all-unknown start with rst_n low from time zero and no edge, Icarus left every
+  decimator output unknown** (the reset synchroniser's flops saw no negative edge and rst_c went
+  from x to 0 with no rising edge).  Hardware acts on the level; the benches drive rst_n with an
+  edge, and the reset bench keeps both starts (edge, and low from zero) to show it.
+- **The first cut of the planted stage-1 length fault opened the stage's gates**: the layout
+  script taps each long gate at a fixed place over its trunk, where a 1 um gate no longer
+  reaches (the extracted PMOS had its gate on a floating net).  The fault's patch taps row 1's
+  short gates at their own contacts with a Metal2 lane to the trunk, so the faulty pair still
+  matches its faulty schematic (extracted netlist read: both devices on VBP and IREF).
+- **The ring-noise helper's first stage weights failed under signoff's default tolerances**:
+  stage 2's falling delay is about zero, of either sign (its weak inputs trip about when stage
+  1's slow ramp reaches VDDA/2), and cutting the window by time dropped or doubled it.  Fix: the
+  delays are walked edge by edge round the ring, so they add up to the period exactly; a
+  negative delay counts as zero weight in the noise sums.
