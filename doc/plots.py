@@ -6,8 +6,9 @@
 SPEC_FOLDER is the `spec` folder of a whole `signoff run` (default build/signoff/bbpll_cdc/spec).
 It reads cdc/CORNER/command.log (means: closed loop, implied by the open-loop periods, and the
 model's over the same window), cdc/tt/closed_c1p25/wave.txt, startup/tt/start.txt and
-model/CORNER/model/words_all.txt (the model bench's words), and writes transfer.png,
-lock_tt.png, startup_tt.png and enob.png.  NETLIST, written into each title, says what ran (default: the ring pair and the
+model/CORNER/model/words_all.txt (the model bench's words) and match/tt_sample_*/post.log (the
+30 seeded samples), and writes transfer.png, lock_tt.png, startup_tt.png, enob.png and
+mismatch.png.  NETLIST, written into each title, says what ran (default: the ring pair and the
 phase detector extracted, as every whole-circuit bench runs them).
 Needs matplotlib (requirements-docs.txt); CI does not draw plots.
 """
@@ -138,6 +139,32 @@ def enob(spec):
     fig.savefig(OUT / "enob.png", dpi=90)
 
 
+def mismatch(spec):
+    values = []
+    for log in sorted((spec / "match").glob("tt_sample_*/post.log")):
+        f = figures(log)
+        if "mismatch_pct" not in f:
+            raise SystemExit(f"{log}: no mismatch_pct")
+        values.append(f["mismatch_pct"])
+    if len(values) < 2:
+        raise SystemExit(f"no match samples under {spec}")
+    mean = sum(values) / len(values)
+    sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+    fig, ax = plt.subplots(figsize=FIG)
+    ax.hist(values, bins=12, color="C0", alpha=0.8)
+    ax.axvline(mean, color="C3", label=f"mean {mean:+.2f} %")
+    for k in (-3, 3):
+        ax.axvline(mean + k * sigma, color="C3", ls="--", lw=0.8)
+    ax.set_xlabel("(f_sco - f_dco) / f_dco with equal nominal loads (%)")
+    ax.set_ylabel("samples")
+    ax.set_title(f"Ring-to-ring mismatch, {len(values)} seeded samples, tt, {NETLIST}\n"
+                 f"(match bench; sigma {sigma:.2f} %, dashed: mean +- 3 sigma)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(OUT / "mismatch.png", dpi=90)
+
+
 def main(argv):
     global NETLIST
     spec = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/bbpll_cdc/spec")
@@ -146,6 +173,7 @@ def main(argv):
     lock(spec)
     startup(spec)
     enob(spec)
+    mismatch(spec)
 
 
 if __name__ == "__main__":

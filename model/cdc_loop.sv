@@ -117,7 +117,11 @@ module cdc_ring_noise #(
   localparam real LN_R = 1.1512925464970229; // ln(sqrt 10): two poles a decade
   localparam real PI   = 3.141592653589793;
 
-  integer seed = SEED;
+  // one random stream a term and pole (own poles 0..NP-1, common poles NP..2NP-1, the common
+  // white floor 2NP, the white jitter 2NP+1), so that when a ring's periods move a little
+  // (a pole steps a period earlier or later) every term keeps its own draws
+  localparam int NS = 2 * NP + 2;
+  longint unsigned st [NS];                  // 64-bit linear congruential state of each stream
   real    f_j [NP];                          // pole frequencies, Hz
   real    own [NP];                          // own flicker, one first-order term a pole
   real    com [NP];                          // common term's flicker, below the legs' pole
@@ -125,15 +129,23 @@ module cdc_ring_noise #(
   real    age [NP];                          // time since each pole's last step
   integer n_own = 0, n_com = 0, n_pole = 0;   // poles in use: own, common, either
 
-  function real gauss();                     // N(0, 1), from the ring's own seeded stream
-    gauss = $dist_normal(seed, 0, 1000000) / 1.0e6;
+  function real uniform(input integer k);    // (0, 1) from stream k: 53 bits of its state
+    st[k]   = st[k] * 64'd6364136223846793005 + 64'd1442695040888963407;
+    uniform = ((st[k] >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function real gauss(input integer k);      // N(0, 1) from stream k (Box-Muller)
+    real u1, u2;
+    u1    = uniform(k);
+    u2    = uniform(k);
+    gauss = $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
   endfunction
 
   // first-order term of variance v and pole f, one step of dt: x = a*x + sqrt((1 - a^2)*v)*w
-  function real lorentz(input real x, input real f, input real dt, input real v);
+  function real lorentz(input real x, input real f, input real dt, input real v, input integer k);
     real a;
     a = $exp(-2.0 * PI * f * dt);
-    lorentz = a * x + $sqrt((1.0 - a * a) * v) * gauss();
+    lorentz = a * x + $sqrt((1.0 - a * a) * v) * gauss(k);
   endfunction
 
   function real period(input real t);
@@ -144,8 +156,8 @@ module cdc_ring_noise #(
     for (int j = 0; j < n_pole; j++) begin
       age[j] += t;
       if (age[j] >= 0.05 / (2.0 * PI * f_j[j])) begin
-        if (j < n_own) own[j] = lorentz(own[j], f_j[j], age[j], B_OWN * LN_R);
-        if (j < n_com) com[j] = lorentz(com[j], f_j[j], age[j], B_COM * LN_R);
+        if (j < n_own) own[j] = lorentz(own[j], f_j[j], age[j], B_OWN * LN_R, j);
+        if (j < n_com) com[j] = lorentz(com[j], f_j[j], age[j], B_COM * LN_R, NP + j);
         age[j] = 0.0;
       end
       y += own[j] + com[j];
@@ -155,12 +167,19 @@ module cdc_ring_noise #(
     if (A_COM > 0.0) begin
       u  = 2.0 * PI * F_POLE * t;
       g  = (u > 1e-9) ? 2.0 * (u - 1.0 + $exp(-u)) / (u * u) : 1.0;
-      wc = lorentz(wc, F_POLE, t, A_COM * PI * F_POLE / 2.0 * g);
+      wc = lorentz(wc, F_POLE, t, A_COM * PI * F_POLE / 2.0 * g, 2 * NP);
     end
-    period = t * (1.0 + y + wc) + ((SIG_W > 0.0) ? SIG_W * gauss() : 0.0);
+    period = t * (1.0 + y + wc) + ((SIG_W > 0.0) ? SIG_W * gauss(2 * NP + 1) : 0.0);
   endfunction
 
   initial begin
+    for (int k = 0; k < NS; k++) begin        // each stream's start: splitmix64 of (SEED, k)
+      longint unsigned z;
+      z = 64'(SEED) * 64'd1000003 + 64'(k + 1) * 64'h9E3779B97F4A7C15;
+      z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+      z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+      st[k] = z ^ (z >> 31);
+    end
     for (int j = 0; j < NP; j++) begin
       f_j[j] = F_MIN * (10.0 ** (0.5 * j));
       if (B_OWN > 0.0 && f_j[j] <= 0.5 / T_NOM) n_own = j + 1;
@@ -168,8 +187,8 @@ module cdc_ring_noise #(
     end
     n_pole = (n_own > n_com) ? n_own : n_com;
     for (int j = 0; j < NP; j++) begin       // stationary start: each term at its own variance
-      own[j] = (j < n_own) ? $sqrt(B_OWN * LN_R) * gauss() : 0.0;
-      com[j] = (j < n_com) ? $sqrt(B_COM * LN_R) * gauss() : 0.0;
+      own[j] = (j < n_own) ? $sqrt(B_OWN * LN_R) * gauss(j) : 0.0;
+      com[j] = (j < n_com) ? $sqrt(B_COM * LN_R) * gauss(NP + j) : 0.0;
       age[j] = 0.0;
     end
   end

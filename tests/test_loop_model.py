@@ -248,3 +248,15 @@ def test_white_jitter_and_common_floor_have_their_levels(tmp_path):
     f, s = welch(y, t)
     assert band_mean(f, s, 1e3) == pytest.approx(1e-12, rel=0.3)        # the floor, below the pole
     assert band_mean(f, s, 1e5) < 0.1e-12                               # well above it: rolled off
+
+
+@needs_icarus
+def test_noise_realisation_stays_when_the_periods_move_a_little(tmp_path):
+    # each term and pole draws from its own stream, so a period 0.03 % longer steps the poles at
+    # slightly other times but keeps every term's draws: the two series stay nearly one
+    kw = dict(B_OWN=1e-9, A_COM=1e-12, B_COM=1e-9, F_POLE=2e4, SIG_W=1e-9, F_MIN=10.0, N=4096)
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    a = ring_noise_series(tmp_path / "a", T=2.0e-6, **kw)
+    b = ring_noise_series(tmp_path / "b", T=2.0006e-6, **kw)
+    assert np.corrcoef(a, b)[0, 1] > 0.95
