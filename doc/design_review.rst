@@ -7,7 +7,8 @@ revision 2, R2-1 to R2-10), each with its failing case, the fix, the test or run
 and its latest figure with the run that made it.  The findings themselves are the project's
 design review document's; this table is where the project answers them.
 
-Runs are named as follows.  *CI run* is the whole ``.ci/run`` on a clean clone at commit 67e61b2.
+Runs are named as follows.  *CI run* is the whole ``.ci/run`` on a clean clone at commit
+968393b (this revision: the model, the decimator and the flow in); *rev 2 CI* the one at 67e61b2.
 *sim* is a single-bench run of the machine's sign-off command,
 ``signoff sim CONFIG BENCH --corner C``, on 2026-12-22 at the commit that carries this table
 unless the line names an earlier state; *ext* means the ring pair and the phase detector ran
@@ -36,9 +37,11 @@ test ran and the case is closed), **built** (the part exists, its test or run is
    * - DR-2 resolution budget split
      - the 8-bit error spent twice; flicker converted wrongly
      - white 60 %, flicker 30 %, quantisation 10 % of the variance
-     - the ``model`` bench's error split beside enob_bits
-     - none: the model comes with the next issue
-     - not built yet
+     - the ``model`` bench's error split beside enob_bits (each term alone on the same record)
+     - ENOB 8.55 / 8.52 / 8.78 bits (tt / slow_cold / fast_hot, model, CI run); the split
+       is the other way round from the budget: the legs' common term is most of the error, the
+       stages' white jitter and quantisation a few per cent (datasheet, the loop model)
+     - shown (the 10-bit stretch row missed: pending, enob_stretch_10_bits)
    * - DR-3 three-sigma room of the DCO's loads
      - a 1 % mismatch uses the room; a 3-sigma part loses lock at 1.5 pF
      - loads sized for 3 sigma T/K at both cap corners
@@ -60,10 +63,11 @@ test ran and the case is closed), **built** (the part exists, its test or run is
      - a 170-cycle loop run of 4-12 min; a DCO-load fault cannot move enob_bits
      - start near lock, 4 + 128 + 1 cycles, one sensor value a run; the model fault is a
        stage-1 length fault
-     - CI prints each bench's wall and thread time; the model fault comes with the model
-     - closed-loop runs 436-489 s of one thread (CI run of 2026-12-22), one of nine over 480 s;
-       the model fault comes with the model
-     - open (pending)
+     - CI prints each bench's wall and thread time; the fault stage1_length (stage-1 starving
+       devices at 1 um, in the schematic and the drawn pair) must fail model.enob_bits
+     - fault caught: 6.63 / 6.81 / 6.50 bits at tt / slow_cold / fast_hot (CI run); closed-loop runs
+       526-582 s of one thread in the CI run (436-518 s in rev 2's)
+     - fault shown; run time open (pending: r2_4_loop_run_time)
    * - DR-6 shared bias lines couple the rings
      - locked, one ring's kicks land at the same phase of the other every cycle
      - each ring its own legs from its own mirrored current, decoupled
@@ -74,22 +78,28 @@ test ran and the case is closed), **built** (the part exists, its test or run is
    * - DR-7 open sensor folds into a valid code
      - an open sensor reads mid-scale as a valid word
      - SCO level-shifted; the decimator counts SCO edges per word, ``locked`` for 512 +- 2
-     - ``make open-sensor`` (first cut: 896 SCO edges per 512 DCO cycles); the decimator's flag
-       comes with the RTL
-     - mean 0.500, 96 slips (open_sensor, sim, sch, first cut)
-     - not built yet (flag)
+     - ``make open-sensor`` (first cut: 896 SCO edges per 512 DCO cycles); the decim bench's open
+       sensor (0.25 pF) and 2x range (3 pF) cases through the model
+     - locked low in both, words 0.45 and 0.69 (the fold-back), 1024 and 353 SCO edges a word;
+       in range 512 and locked high (decim, RTL, CI run)
+     - shown
    * - DR-8 first words after reset
      - word 1 is half a triangle, word 2 carries start-up cycles
-     - ``valid`` low for two words and 128 clk cycles after the first edge
-     - the decimator's bench
-     - none: comes with the RTL
-     - not built yet
+     - ``valid`` low for the first two words after reset (word 3 comes 1,024 clk cycles after the
+       first edge)
+     - the decim bench checks every valid word, the first ones too, against its own
+       triangle-weighted sum, with a late VDDA (run rising 3 ms after reset)
+     - 0 failures (decim, RTL, CI run); a dip of VDDA with no reset is not caught by the
+       decimator (its clock stops with the rings): the chip must reset it
+     - shown for reset and late VDDA; the dip open (pending: dr8_vdda_dip_valid)
    * - plan review, case 1: the legs' noise
      - each ring's own legs and bias output are a noise source common to its stages, left out
      - a per-ring term from .noise of its legs and its bias output device
-     - the model bench
-     - none: comes with the model
-     - not built yet
+     - the model bench (bench/ring_noise.py: the two rings' gate lines differenced, so the bias
+       core's noise, common to both, cancels; both lines with their correlation)
+     - the term is 80-85 % of the error variance; ENOB without it 9.79 / 9.54 / 9.95 bits, with it
+       8.55 / 8.52 / 8.78 (model, CI run)
+     - shown
    * - plan review, case 2: ring-to-ring coupling only on one block
      - the interleaved pair's coupling shifts the locked transfer by a code-dependent amount
      - every whole-circuit bench runs with the extracted pair and phase detector
@@ -97,8 +107,9 @@ test ran and the case is closed), **built** (the part exists, its test or run is
        signoff/bbpll_cdc.toml; largest ring-to-ring coupling printed by layout/couplings.py
      - lock 0 slips, rise 29 counts at tt (cdc, sim, ext); largest coupling IREF_S-IREF_D
        0.21 fF, 0.66 fF over all 19 pairs (couplings.py on the final layout); agreement
-       comes with the model
-     - built (agreement not built yet)
+       0.78 / 0.00 / 0.78 % FS with the model's periods from runs with one ring running
+       at a time (cdc, CI run)
+     - shown
    * - R2-1 bias outside the kit's range
      - 40 and 60 um gate lengths: the spread and start-up rest on extrapolated models
      - series units of 10 um with the same W/L where matching needs the area (the two outputs);
@@ -131,8 +142,9 @@ test ran and the case is closed), **built** (the part exists, its test or run is
      - profile, then cut at the cause: tolerances at their causes, records in cycles from a
        start with both rings alike, one ngspice a job
      - CI prints each bench's wall and thread time and the total (bench/thread_table.py)
-     - 8,674 thread-s (2.41 h) in all, closed-loop runs 436-489 s (CI run of 2026-12-22);
-       CI prints the table
+     - 11,727 thread-s (3.26 h) in all with the model, decimator and flow (CI run; the unchanged benches took
+       1.1-1.3 times rev 2's thread time there, cause not established), closed-loop runs
+       526-582 s; 8,674 s in rev 2's CI run
      - open (pending: r2_4_loop_run_time, r2_7_thread_budget)
    * - R2-5 sigma alone hides a systematic offset
      - +2 % of systematic offset passes sigma yet loses lock at 3 sigma
@@ -155,9 +167,9 @@ test ran and the case is closed), **built** (the part exists, its test or run is
      - periods, match, open-loop and start-up runs alone are about 11,000 thread-s
      - a thread-seconds table per bench; open-loop records of 8 edges from a settled start
      - CI prints thread-s per bench and the total
-     - 8,674 thread-s (2.41 h) for the benches built, within 2.5 h (CI run of 2026-12-22); the
-       3 h with the model and the logic is not shown yet
-     - built (pending: r2_7_thread_budget)
+     - 11,727 thread-s (3.26 h) with everything in (CI run), over the 3 h; the model bench 466 s, its
+       fault as much, the flow 175 s; rev 2's benches 8,674 s (2.41 h) in its CI run
+     - built; the budget open (pending: r2_7_thread_budget)
    * - R2-8 reference off for milliseconds after a dip
      - X of the start-up branch discharged only by leakage
      - a dip latch pulls X low when VDDA falls 0.3 V and clears once the core runs (a fixed
@@ -170,12 +182,17 @@ test ran and the case is closed), **built** (the part exists, its test or run is
    * - R2-9 window quantisation uses the agreement limit
      - two 128-cycle counts differ by up to 2 counts from start phase alone
      - the noiseless model from the transistor run's phase and code
-     - comes with the model and agree_pct
-     - none
-     - not built yet
+     - tests/test_loop_model.py: the model against an independent bang-bang loop from two start
+       phases (the counts differ between the phases, each matches); the cdc bench prints
+       agree_pct (aligned) and agree_unaligned_pct at every corner and value
+     - aligned 0.78 / 0.00 / 0.78 % FS (7 of nine windows equal); not aligned
+       0.78-2.34 % FS; slow_cold 1.0 pF: 0.00 % aligned, 0.78 % not (cdc, CI run)
+     - shown
    * - R2-10 the legs' white noise has no line in the split
      - the common term left out makes the model optimistic
-     - the common term as a spectrum, its own line in the split
-     - comes with the model
-     - none
-     - not built yet
+     - the common term as a spectrum (white floor, 1/f, the legs' pole), its own line in the split
+     - the model bench's split: the common white floor and the common flicker each alone, and
+       the record with all but the common term
+     - common white floor alone 9.45 / 9.40 / 9.66 bits; all but the common term 9.79 / 9.54 / 9.95 bits, all
+       8.55 / 8.52 / 8.78 (model, CI run)
+     - shown

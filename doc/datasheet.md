@@ -1,24 +1,29 @@
-# bbpll-cdc datasheet (revision 2: drawn core, corners and mismatch)
+# bbpll-cdc datasheet (revision 3: the loop model, the decimator and its flow)
 
 Capacitance-to-digital converter for a 1.0 to 1.5 pF capacitive pressure sensor, IHP SG13G2,
-sg13_lv devices, analog supply 0.8 to 1.0 V, 0 to 70 C, bitstream and clock handed to the chip's
-1.2 V logic supply.  Status: every analog block on transistors; the ring pair (osc_pair) and the
-phase detector (pd) are drawn in Magic from the kit's device generators, and every whole-circuit
-bench runs them extracted (capacitance only); the bias block and the level shifters run as
-schematic with estimated wire loads.  The loop model, the sinc2 decimator and its flow are not
-built yet (signoff/pending).
+sg13_lv devices, analog supply 0.8 to 1.0 V, 0 to 70 C; bitstream, clock and SCO handed to the
+chip's 1.2 V logic supply; a sinc2 decimator on the kit's 1.2 V standard cells gives one 19-bit
+word per 512 DCO cycles, and a real-number SystemVerilog model of the loop serves the chip's
+simulations.  Status: every analog block on transistors; the ring pair (osc_pair) and the phase
+detector (pd) drawn in Magic from the kit's device generators, and every whole-circuit bench
+runs them extracted (capacitance only); the bias block and the level shifters run as schematic
+with estimated wire loads.  Every binding row is met at every corner (SIGNOFF PASS for all three
+configurations); what is not met is in signoff/pending (the ENOB stretch row, the simulation
+budgets, the systematic offset, the common-centroid layout, a supply dip through the decimator).
 
-**Runs.**  Every figure names its run.  *First cut* is the whole `signoff run` of CI on a clean
-clone at commit 1e39dfe (2026-12-22, all schematic).  *CI* is the whole `.ci/run` of this revision
-on a clean clone with an empty HOME at commit 67e61b2 (2026-12-22, 8 cores, exit 0: bbpll_cdc
-SIGNOFF OPEN, osc_pair and pd SIGNOFF PASS, 1681 s), with the pair and pd extracted.  *ext* is a
-single-bench run of the same revision, `signoff sim signoff/bbpll_cdc.toml BENCH --corner C` (or
-signoff/osc_pair.toml, signoff/pd.toml), 2026-12-22, pair and pd extracted, other runs sharing
-the machine's cores; it gave the CI run's figures wherever both exist, but for the supply row,
-where the CI run's are used.  *sch* is the same command with every block as schematic, made
-before the layout keys went in.  None of these figures comes from the model (not built yet).
+**Runs.**  Every figure names its run and says what ran: *ext* (the pair and pd extracted),
+*sch* (every block as schematic), *model* (the loop model in Icarus with its parameters from
+block simulations on the extracted pair), *RTL* or *flow*.  *CI* is the whole `.ci/run` of this
+revision on a clean clone with an empty HOME at commit 968393b (2026-12-22, 8 cores, exit 0:
+bbpll_cdc, osc_pair and pd all SIGNOFF PASS, 2336 s), every figure of the rows below unless
+marked.  *First cut* is the whole CI of the first cut at commit 1e39dfe (all schematic);
+*rev 2* the CI run of revision 2 at 67e61b2 (pair and pd extracted, no model).  *sim* is a
+single-bench run, `signoff sim signoff/bbpll_cdc.toml BENCH --corner C`, of this revision's
+circuit on 2026-12-22, with other runs sharing the cores.
 
 ## Pins
+
+Analog IP (top cell `cdc`, spice/cdc.sp):
 
 | pin | domain | function |
 |---|---|---|
@@ -30,6 +35,35 @@ before the layout keys went in.  None of these figures comes from the model (not
 | CLK | VDDD | the decimator's clock: the inverted DCO clock, so it rises half a DCO period after BS moves |
 | SCO | VDDD | the SCO's squared output, level-shifted: the decimator counts its edges per word (range flag, DR-7) |
 
+Decimator (module `sinc2`, rtl/sinc2.sv, on VDDD):
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | the converter's CLK |
+| rst_n | in | asynchronous reset, active low; released in step with clk (two flops) and with sco (two flops) |
+| bs | in | the converter's BS, taken on clk's rising edge |
+| sco | in | the converter's SCO |
+| word[18:0] | out | 512^2 x the triangle-weighted mean of the last 1023 bits (0 .. 262144), new every 512 clk cycles |
+| valid | out | low for the first two words after reset (word 1 is half a triangle, word 2 holds start-up cycles: DR-8) |
+| locked | out | the word's SCO edge count was 512 +- 2: the sensor lies between the DCO's loads (DR-7) |
+
+Integration: hold rst_n low while VDDA is below its range (a supply monitor on the chip).  The
+decimator runs on the DCO's clock, which stops while VDDA is down; after a dip, words that span
+the restart can keep an SCO count of 512 +- 2 and so stay valid and locked (listed:
+dr8_vdda_dip_valid).  The loop model (model/cdc_loop.sv, model/README.md) drives bs, clk and
+sco for the chip's simulations, with the `model` bench's parameters of the corner.
+
+## Block diagram
+
+```
+                 VDDA 0.8-1.0 V                                             VDDD 1.2 V
+ bias --IREF_S,IREF_D--+                                          +- lshift - BS ---+
+ SENS pad -- osc_pair: sco = ring + off-switch replica -- SCO_A -+- D |              |
+  (sensor model)       dco = ring + ESD replica, Cb, sw.Cr - CLK_A -+- CK  pd  Q = CODE -+  sinc2 - word[18:0]
+                       each ring: own bias legs ^                   |        +- lshift(not CLK_A) - CLK +  valid
+                                                +---- CODE ---------+        +- lshift - SCO -----------+  locked
+```
+
 ## Operating conditions of the runs
 
 | corner | process | VDDA | VDDD | temperature | passives |
@@ -38,55 +72,146 @@ before the layout keys went in.  None of these figures comes from the model (not
 | slow_cold | ss | 0.8 V | 1.08 V | 0 C | res, cap wcs |
 | fast_hot | ff | 1.0 V | 1.32 V | 70 C | res, cap bcs |
 
+The decimator's flow: Liberty slow_1p08V_125C and fast_1p32V_m40C, 5 % derate (flow/sinc2.sdc).
 Sensor bench model: Cs with 1 Gohm leakage and 20 ohm series, a 0.25 pF estimate of pad metal and
 package, and the kit's ESD pair diodevdd_2kv / diodevss_2kv on the pad; 20 fF of estimated route
 from the pad to the pair's SENS pin (cdc_core).
 
-## Rows: first cut (schematic) against this revision (extracted core, the CI run)
+## Rows
+
+Locked limits; tt / slow_cold / fast_hot; this revision's figures (CI, ext, model, RTL, flow) in
+bold, the first cut's (sch) and revision 2's (ext) before them where they exist.
 
 | row (limit) | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| power, worst of 1.0/1.25/1.5 pF (< 2.5 uW, tt) | 1.95 first cut; **1.92** ext | 1.03; 1.01 ext (not judged) | 4.22; 4.25 ext (not judged) | cdc |
-| lock: cycle slips over the 128-cycle windows (0) | 0; **0** ext | 0; **0** ext | 0; **0** ext | cdc |
-| rise: least rise of the ones count (>= 1 of 128) | 28; **29** ext | 26; **26** ext | 32; **32** ext | cdc |
-| handoff: 1.2 V bitstream errors (0) | 0; **0** ext | 0; **0** ext | 0; **0** ext | cdc |
-| conversion: 512 DCO cycles at 1.25 pF (1.0-1.6 ms, tt) | 1.315; **1.385 ms** ext | 1.766; 1.860 ext (not judged) | 0.879; 0.920 ext (not judged) | cdc |
-| supply: shift of the implied mean, 0.8 to 1.0 V, worst of 0/27/70 C (< 1 % FS) | 0.129; **0.129 %** CI | 0.207; **0.247 %** CI | 0.128; **0.178 %** CI | periods |
-| mismatch: sigma of 30 seeded samples (< 2 %) | 0.92; **0.87 %** CI | (tt only) | (tt only) | match |
-| mismatch_mean (project's, printed; +-0.5 %) | -0.21 % sch; **+1.10 %** CI, missed | | | match |
-| startup (< 100 us) | 43.7; **44.7 us** ext | 66.0; **65.7 us** ext | 39.6; **39.4 us** ext | startup |
-| restart after a dip (project's, < 100 us) | **43.2 us** ext | **62.2 us** ext | **35.6 us** ext | startup_dip |
-| pair_mismatch (osc_pair alone, < 2 %) | **0.86 %** ext | (tt only) | (tt only) | pair_match |
-| pair_mismatch_mean (project's, printed; +-0.5 %) | **+1.84 %** ext, missed | | | pair_match |
-| pd_function (pd alone, 0 errors) | **0** CI | **0** CI | **0** CI | pd_sample |
-| enob, agreement; decimator bench, reset, flow | not built (the model and the RTL come next) | | | model, decim, flow |
+| power, worst of 1.0/1.25/1.5 pF (< 2.5 uW, tt) | 1.95 first cut; **1.92 uW** | 1.01 (not judged) | 4.25 (not judged) | cdc |
+| lock: cycle slips over the 128-cycle windows (0) | 0; **0** | 0; **0** | 0; **0** | cdc |
+| rise: least rise of the ones count (>= 1 of 128) | 28 first cut; 29 rev 2; **28** | 26; 26; **26** | 32; 32; **32** | cdc |
+| handoff: 1.2 V bitstream errors (0) | 0; **0** | 0; **0** | 0; **0** | cdc |
+| conversion: 512 DCO cycles at 1.25 pF (1.0-1.6 ms, tt) | 1.315 first cut; **1.385 ms** | 1.860 (not judged) | 0.920 (not judged) | cdc |
+| agreement: model against transistors, 128-cycle mean (< 2 % FS) | **0.78 %** | **0.00 %** | **0.78 %** | cdc |
+| supply: shift of the implied mean, 0.8 to 1.0 V, worst of 0/27/70 C (< 1 % FS) | 0.129 first cut; **0.144 %** | 0.207; **0.234 %** | 0.128; **0.142 %** | periods |
+| mismatch: sigma of 30 seeded samples (< 2 %) | 0.92 first cut; **0.87 %** | (tt only) | (tt only) | match |
+| mismatch_mean (project's, printed; +-0.5 %) | -0.21 % sch; **+1.10 %**, missed | | | match |
+| startup (< 100 us) | 43.7 first cut; **44.7 us** | 66.0; **65.7 us** | 39.6; **39.4 us** | startup |
+| restart after a dip (project's, < 100 us) | **43.2 us** | **62.2 us** | **35.6 us** | startup_dip |
+| enob: 64 sensor values, 512-cycle words (>= 8 bits; model) | **8.55 bits** | **8.52 bits** | **8.78 bits** | model |
+| enob_stretch (>= 10 bits, printed) | 8.55, missed | 8.52, missed | 8.78, missed | model |
+| decim_bench: words off the bench's own sinc2 sum (0; RTL) | **0** | | | decim |
+| decim_reset: unknown outputs after reset from all-X (0; RTL) | **0** | | | decim |
+| flow_route: violations after detailed routing (0; flow) | **0** | | | flow |
+| flow_setup / flow_hold: worst slack, slow and fast, 5 % derate (>= 0; flow) | **496.4 / 0.110 ns** | | | flow |
+| pair_mismatch (osc_pair alone, < 2 %) | **0.86 %** | (tt only) | (tt only) | pair_match |
+| pair_mismatch_mean (project's, printed; +-0.5 %) | **+1.84 %**, missed | | | pair_match |
+| pd_function (pd alone, 0 errors) | **0** | **0** | **0** | pd_sample |
 
-**Repeatability.**  A second CI run on a clean clone at commit bbef7cd (2026-12-22, only the
-docs changed; exit 0, the same three verdicts, 1737 s, 8,913 thread-s) gave rise 28 at tt
-(29 here) and supply 0.161 / 0.242 / 0.173 % FS (0.129 / 0.247 / 0.178 here); every other row
-the same to the third digit.  Magic writes the extracted pair's elements in another order each
-run (the same 609 capacitors and devices with the same values: compared), so ngspice orders its
-matrix otherwise and the rounding differs: the bang-bang loop carries that at one count of 128,
-the open-loop periods at a few tenths of a ns.  Failure log.
+Planted faults, all caught in CI: the start-up branch left open (startup fails at every
+corner); stage-1 starving devices at 1 um instead of 10 um in the schematic and the drawn pair
+(enob fails: 6.63 / 6.81 / 6.50 bits at tt / slow_cold / fast_hot); a comb delay one sample short
+(decim fails: 24 words); a leg finger of the SCO wired to the DCO's IREF (the pair's
+LVS fails).
 
-Bitstream mean over the 128-cycle window, closed loop (and as implied by the open-loop periods),
-ext:
+**Repeatability.**  Magic writes the extracted pair's elements in another order each run (the
+same elements and values), so ngspice's rounding differs from run to run: the bang-bang loop
+carries that at one count of 128 (rise 28 or 29 at tt over the CI runs of 2026-12-22), the
+open-loop periods at a few tenths of a ns.  The model's figures no longer follow it: each noise
+term and pole draws from its own stream, so a small change of the periods keeps each term's
+draws (failure log); with the former single stream the CI run at eeefb0e gave 8.54 / 8.05 /
+8.75 bits, the same circuit 8.55 / 8.52 / 8.78 here.  Over seeds 1-4 with that run's
+slow_cold parameters the model gave 8.30-8.53 bits (tb/tb_loop_words.sv through
+bench/loop_model.run_words, run by hand): the 8-bit row holds with 0.3-0.5 bit of room, and the
+bench's seed is fixed (1).
+
+Bitstream mean over the 128-cycle window, closed loop, with the model's over the same window
+from the same start (R2-9) and as implied by the open-loop periods (one ring running at a time),
+CI:
 
 | sensor | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 1.0 pF | 0.195 (0.199) | 0.102 (0.104) | 0.313 (0.319) |
-| 1.25 pF | 0.422 (0.422) | 0.305 (0.307) | 0.563 (0.565) |
-| 1.5 pF | 0.648 (0.644) | 0.516 (0.509) | 0.820 (0.810) |
+| 1.0 pF | 0.203 / 0.203 (0.199) | 0.102 / 0.102 (0.103) | 0.312 / 0.312 (0.317) |
+| 1.25 pF | 0.422 / 0.422 (0.422) | 0.305 / 0.305 (0.307) | 0.562 / 0.562 (0.564) |
+| 1.5 pF | 0.648 / 0.641 (0.644) | 0.516 / 0.516 (0.509) | 0.820 / 0.812 (0.810) |
 
-DCO open-loop periods, code 0 / code 1 (ext): 2.298 / 3.251 us at tt, 3.186 / 4.639 us at
-slow_cold, 1.488 / 2.026 us at fast_hot (the first cut's schematic: 2.16 / 3.10, 2.99 / 4.42,
-1.41 / 1.94 us; the drawn wiring adds 6-8 fF to each ring node).  Power per block at tt, 1.5 pF
-(ext, DR-1): rings, legs and buffers 1.62 uW, bias 0.27 uW, phase detector 0.018 uW, level
-shifters' VDDA side 0.003 uW.  The code switches the reference load while the DCO's loaded node
-still rests at VSS for at least 350 ns (tt), 454 ns (slow_cold) and 237 ns (fast_hot) after each
-code edge (ext; >= 50 ns asked).  Closed- minus open-loop DCO period (DR-6): +3.9 to +5.5 ns at
-tt, +2.7 to +3.6 ns at slow_cold, +5.1 to +6.4 ns at fast_hot (ext), within the closed-loop
-count's quantisation (one count of 128 is 7.4 ns of the period span at tt).
+DCO open-loop periods, code 0 / code 1 (CI, the DCO alone): 2.298 / 3.251 us at tt, 3.187 / 4.639 us at slow_cold, 1.488 / 2.025 us at fast_hot.  Power per block at tt,
+1.5 pF (CI, DR-1): rings, legs and buffers 1.62 uW, bias 0.27 uW, phase detector 0.018 uW,
+level shifters' VDDA side 0.003 uW.  The code switches the reference load while the DCO's loaded
+node still rests at VSS for at least 350 / 454 / 237 ns (tt / slow_cold / fast_hot, CI; >= 50 ns asked).
+Closed- minus open-loop DCO period (DR-6): +4.2 to +5.8 / +2.4 to +3.1 / +6.0 to +7.2 ns (tt / slow_cold / fast_hot, CI), within the
+closed-loop count's quantisation (one count of 128 is 7.4 ns of the period span at tt).
+
+## The loop model (model/cdc_loop.sv; model bench)
+
+Equations and noise terms: model/README.md.  Parameters, written by the model bench at each
+corner from block simulations on the extracted pair (periods with one ring running, the other
+held) and from .noise of the schematic ring's starving paths and legs (an estimate: ngspice has
+no periodic noise analysis), CI:
+
+| parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| T0 (us) | 1.640 | 2.157 | 1.128 |
+| K (us/pF) | 0.8477 | 1.1790 | 0.5301 |
+| CB (pF) | 0.7758 | 0.8730 | 0.6783 |
+| CR (pF) | 1.1247 | 1.2316 | 1.0140 |
+| fit residual, three SCO loads (ns) | 0.30 | 0.62 | 0.15 |
+| DUTY | 0.438 | 0.449 | 0.434 |
+| SIG_W, white jitter a period (ns) | 0.783 | 1.222 | 0.437 |
+| B_OWN, own flicker (S = B/f) | 2.97e-10 | 4.28e-10 | 1.89e-10 |
+| A_COM, legs' white floor (1/Hz) | 8.84e-12 | 1.43e-11 | 4.05e-12 |
+| B_COM, legs' flicker | 9.65e-10 | 1.30e-09 | 5.83e-10 |
+| F_POLE, legs' pole (kHz) | 15.7 | 13.8 | 19.6 |
+| span, 1.0 to 1.5 pF (FS) | 0.4446 | 0.4060 | 0.4931 |
+
+Error of the 64 words against the noiseless transfer (Cs - CB)/CR, and each term alone (the same
+record with only that term on; DR-2, R2-10), CI:
+
+| record | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| all terms (the row) | 342 ppm, 8.55 bits | 319 ppm, 8.52 bits | 324 ppm, 8.78 bits |
+| quantisation alone | 17 ppm, 12.90 bits, 0.2 % | 14 ppm, 13.06 bits, 0.1 % | 18 ppm, 12.96 bits, 0.3 % |
+| stages' white jitter alone | 42 ppm, 11.59 bits, 1.3 % | 47 ppm, 11.29 bits, 1.7 % | 48 ppm, 11.54 bits, 2.2 % |
+| stages' own flicker alone | 137 ppm, 9.87 bits, 14.5 % | 141 ppm, 9.70 bits, 15.6 % | 130 ppm, 10.10 bits, 15.9 % |
+| legs' common white floor alone (R2-10) | 184 ppm, 9.45 bits, 26.1 % | 173 ppm, 9.40 bits, 23.5 % | 176 ppm, 9.66 bits, 29.2 % |
+| legs' common flicker alone | 274 ppm, 8.87 bits, 57.9 % | 275 ppm, 8.74 bits, 59.0 % | 236 ppm, 9.24 bits, 52.4 % |
+| all but the legs' common term | 145 ppm, 9.79 bits | 158 ppm, 9.54 bits | 144 ppm, 9.95 bits |
+
+Against DR-2's split (white 60 %, flicker 30 %, quantisation 10 % of the 8-bit variance), the
+error is the other way round: the white jitter of the stages is small (0.4-1.2 ns a period
+against 4 ns allowed) and quantisation smaller still, while the legs' common term (R2-10, the
+plan's second review, case 1) is most of it: it moves every stage of one ring together and does
+not cancel between the rings.  Left out, the model reads 9.79 / 9.54 / 9.95 bits (no_common), still short of the 10-bit
+stretch row (125 ppm at tt): the stages' own flicker alone is 137 ppm there, so 10 bits would
+need both the legs' common term and the stages' own flicker lower, the common term by far the
+most (listed: enob_stretch_10_bits).  The
+legs' flicker is spread over the bias output stacks (MPS/MPD), the PMOS diodes and the NMOS legs
+(a per-device .noise summary of the VBP line at slow_cold, 5 Hz-1 kHz, read once; none of them
+dominates), so the remedy is area in all of them.
+
+Agreement (R2-9): started from the transistor run's phase and code, the noiseless model counts
+the same ones as the transistor loop at 7 of the nine windows and one count apart at the
+others (0.78 % FS); started at a fixed phase (half the SCO's period, code 0), 1-3 counts apart
+(0.78-2.34 % FS): the window's start phase alone was most of the difference.
+
+## The decimator (rtl/sinc2.sv; decim and flow benches)
+
+Two 19-bit wrap-around integrators on clk, a phase counter that dumps every 512 cycles, two
+combs at the low rate; a 12-bit Gray counter on sco, two flops into clk, the edges per word for
+locked.  The bench (tb/tb_decim.sv, run by tb/run_decim.py) runs six cases side by side, each
+with its own model and decimator: 1.05, 1.25 and 1.45 pF; an open sensor (0.25 pF); twice the
+range (3 pF); a late VDDA (run rising 3 ms after reset).  It keeps the bits it saw at clk's rising
+edges and checks every word with its own triangle-weighted sum, valid low for the first two words,
+locked high in range and low out of it: 0 failures (RTL, CI).  Out of range the word folds back
+as DR-7 said (0.45 for the open sensor, 0.69 at 3 pF) with 1024 and 353 SCO edges a word, and
+locked low.  The reset bench (tb/tb_sinc2_reset.sv) starts two decimators with every register
+unknown (21 of 21 output bits unknown before reset), resets them with an edge and with rst_n low
+from time zero, and again mid-word: 0 unknown output bits in 8,597 samples (RTL, CI).
+
+The flow (flow/run.py, the kit's stock OpenROAD flow on one thread): clk at 1000 ns (the fastest
+DCO period, 1.49 us at fast_hot, with a third to spare), sco at 500 ns (twice as fast, out of
+range), asynchronous; bs and rst_n with up to half a period of input delay; 1,247 cells (171 flops; 19,915 um2 of cells in a 45,621 um2 core, 44 %, on a 251 x 251 um die, fill without decaps).  Routed
+with 0 violations; worst setup slack 496.4 ns (slow corner), hold 0.110 ns (fast corner) with the
+5 % derate (flow, CI; 175 s of one thread).
+
+![sinc2 layout](sinc2_layout.png)
 
 ## Mismatch and the systematic offset (R2-5, DR-3, DR-4)
 
@@ -162,47 +287,63 @@ point-symmetric with Cr's bottom plate one Metal5 plate over its switch.  The pl
 
 ## Simulation budget (R2-4, R2-7)
 
-ngspice thread time of each bench in the CI run (`bench/thread_table.py`, ngspice's own analysis
-time; one ngspice a signoff job, at most 8 at once on the 8 cores):
+Thread time of each bench in the CI run (`bench/thread_table.py`: ngspice's own analysis time
+for a deck; the CPU time of every tool a command bench ran, ngspice, Icarus and the flow; one
+ngspice a signoff job, at most 8 at once on the 8 cores):
 
 | configuration | part | bench | runs | thread s |
 |---|---|---|---|---|
-| bbpll_cdc | main | cdc (3 corners: 3 open-loop runs of 8 edges and 3 closed-loop runs of 134 cycles each) | 3 | 4,448 |
-| bbpll_cdc | main | periods (3 corners x 3 temperatures, 6 runs of 8 edges each) | 9 | 1,598 |
-| bbpll_cdc | main | match (30 samples, tt) | 30 | 779 |
-| bbpll_cdc | main | startup (3 corners) | 3 | 269 |
-| bbpll_cdc | main | startup_dip (3 corners) | 3 | 703 |
-| bbpll_cdc | startup_open fault | startup (3 corners; the reference never starts) | 3 | 33 |
-| osc_pair | main | pair_match (30 samples, tt) | 30 | 809 |
-| pd | main | pd_sample (3 corners) | 3 | 35 |
-| | | total | | **8,674 s (2.41 h)** |
+| bbpll_cdc | comb_short | decim | 1 | 1 |
+| bbpll_cdc | main | cdc | 3 | 5,345 |
+| bbpll_cdc | main | decim | 1 | 1 |
+| bbpll_cdc | main | flow | 1 | 175 |
+| bbpll_cdc | main | match | 30 | 964 |
+| bbpll_cdc | main | model | 3 | 466 |
+| bbpll_cdc | main | periods | 9 | 2,084 |
+| bbpll_cdc | main | startup | 3 | 344 |
+| bbpll_cdc | main | startup_dip | 3 | 770 |
+| bbpll_cdc | stage1_length | model | 3 | 456 |
+| bbpll_cdc | startup_open | startup | 3 | 37 |
+| osc_pair | main | pair_match | 30 | 1,048 |
+| pd | main | pd_sample | 3 | 38 |
+| | | total | | **11,727 s (3.26 h)** |
 
-The closed-loop runs took 436-489 s of one thread each (tt 455 / 469 / 463, slow_cold 460 / 474 /
-489, fast_hot 451 / 475 / 436 s at 1.0 / 1.25 / 1.5 pF): eight of nine within R2-4's 480 s, one
-9 s over; the second CI run (Repeatability, above) took 454-518 s, three over, and 8,913 s in all.  The summed 2.41 h is within R2-7's 2.5 h for what is built; under the issue's 3 h that
-leaves 0.59 h for the model bench, the decimator's bench and the flow, not shown yet.  Both stand
-in the pending list.  With more runs than cores the same figures grow: single-bench runs made
-beside each other (10-14 at once on 8 cores) took 524-600 s a closed-loop run (failure log).
-The cuts made, at their causes: the tolerances (25-30 %), open-loop records in cycles from a
-start with both rings alike (a third of each open-loop run), one ngspice a job, four settling
-cycles instead of eight; what costs remains is the device count (236 PSP instances) and the
-edges of the phase detector and the three level shifters, about half of every run's time points.
+The unchanged benches took 1.1-1.3 times their thread time in revision 2's CI runs (periods
+2,084 s against 1,598 s, match 964 s against 779 s, pair_match 1,048 s against 809 s) and the
+closed-loop runs 526-582 s each against 436-518 s; in the CI run at eeefb0e an hour earlier the
+same benches took 1.6-1.8 times (closed-loop runs 688-878 s).  The cause is not established (the
+machine's speed, or the extracted pair's element order, which changes each run: failure log).
+What this revision adds is the model bench (466 s at three corners: five open-loop runs a
+corner, about 20 s of .noise and weights and 20 s of Icarus), as much again for its planted
+fault, the flow (175 s), the decimator's bench (1 s), and the cdc bench's five one-ring
+open-loop runs in place of three (about 75 s a corner): about 1,320 s in all.  On revision 2's
+8,674-8,913 s that would be 2.78-2.84 h; this run's 3.26 h misses R2-7's 3 h, and every closed-
+loop run misses R2-4's 480 s: both stand in the pending list with these figures.
 
 ## Curves
 
-- `transfer.png`: bitstream mean against sensor capacitance, closed loop over 128 DCO cycles and as
-  implied by the open-loop periods, at each corner (cdc, ext).
+- `transfer.png`: bitstream mean against sensor capacitance at each corner: the closed loop over
+  128 DCO cycles, the mean implied by the open-loop periods, and the model over the same window
+  from the same start (cdc, CI).
 - `lock_tt.png`: the locked loop at 1.25 pF, tt: both rings' buffered outputs, the DCO's loaded
-  node, the code and the 1.2 V bitstream (cdc, ext).
+  node, the code and the 1.2 V bitstream (cdc, CI).
 - `startup_tt.png`: a 10 us supply ramp from zero, tt: the bias block's supply current and both
-  rings starting (startup, ext).
+  rings starting (startup, CI).
+- `mismatch.png`: the 30 seeded samples of the ring-to-ring mismatch with equal loads, tt, with
+  their mean and mean +- 3 sigma (match, CI).
+- `enob.png`: each word's error against the noiseless transfer over the 64 sensor values, at
+  each corner (model, CI).
+- `osc_pair_layout.png`, `pd_layout.png` (above) and `sinc2_layout.png` (the routed decimator,
+  flow, CI).
 
-Drawn by `doc/plots.py` from those run folders; the layouts by `doc/layout_png.py`
-(`klayout -zz -r`).
+Drawn by `doc/plots.py` from the CI run's folders; the analog layouts by `doc/layout_png.py`
+(`klayout -zz -r`), the decimator's by `flow/layout_png.py` (KLayout's Python module, 600 px).
 
 ![transfer](transfer.png)
 ![lock](lock_tt.png)
 ![startup](startup_tt.png)
+![mismatch](mismatch.png)
+![enob](enob.png)
 
 ## Blocks: sizes and their reasons
 
@@ -322,13 +463,15 @@ IEEE TCAS-I 63(5), 2016 (section III).
 | power | 270 nW, whole interface | 1.92 uW at tt (cdc, ext) | sized loads of about 1 pF on each ring's stage 1 at 0.9 V, and each ring's own bias legs (DR-6) |
 | oscillator frequency | 825 kHz at 0.3 V | 310-440 kHz at tt (DCO 2.30-3.25 us, cdc, ext) | the specification's about 1.1 pJ a loaded stage and cycle and its 2.5 uW |
 | conversion | 1 ms, OSR 825 | 512 DCO cycles, 1.39 ms at tt (cdc, ext) | a power-of-two word for the sinc2 decimator |
-| ENOB | 6.1 bits | at least 8 bits required (model, not built yet) | the specification |
+| ENOB | 6.1 bits | 8.55 / 8.52 / 8.78 bits at tt / slow_cold / fast_hot (model, CI) | the specification's 8 bits: the rings' legs' common noise sets it |
 | DCO | extra load switched in one stage | a MIM reference load whose bottom plate an NMOS switches to VSS, moved only while the loaded node rests at VSS; a replica of the pad's ESD pair on the DCO's loaded node | the switch's charge and the ESD junctions then load both rings alike |
 | phase detector | a D flip-flop | a static master-slave of two NAND set-reset latches, drawn | no transmission gate (they raced and met NaN gate currents of the kit's PSP in the first cut); the slave shuts before the master opens |
 | outputs | bitstream | bitstream, clock and SCO level-shifted to 1.2 V | the decimator runs on the chip's 1.2 V standard cells; the SCO's edges give a range flag (DR-7) |
+| decimation | counter | sinc2 with valid and locked, through the kit's stock flow | the specification's 512-cycle words; first-order noise shaping wants a second-order filter |
 
-## Not built yet
+## Not met, and not built
 
-The loop model (ENOB, agreement, R2-9, R2-10, the plan review's case 1), the sinc2 decimator and
-its flow, the model's and the logic's planted faults; the common-centroid stages of the pair; the
-simulation budget as asked.  All stand in signoff/pending.
+In signoff/pending, which CI prints: the ENOB stretch row; R2-4's 480 s a closed-loop run and
+R2-7's 3 h of thread time in this CI run; the systematic SCO-DCO offset; the stages drawn
+mirror-symmetric rather than common-centroid; a VDDA dip through the decimator (DR-8).  Not
+built: digital-domain chopping (the specification: later).

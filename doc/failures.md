@@ -232,3 +232,20 @@ used the project's netlists and the kit's models in a folder under /tmp.
   1's slow ramp reaches VDDA/2), and cutting the window by time dropped or doubled it.  Fix: the
   delays are walked edge by edge round the ring, so they add up to the period exactly; a
   negative delay counts as zero weight in the noise sums.
+- **The model's ENOB moved by 0.1-0.5 bit between runs of the same circuit** (tt 8.41 in a
+  single-bench run, 8.54 in the CI run at eeefb0e; slow_cold 8.05 in that CI run, the row's
+  limit 8): each ring's noise drew every term from one random stream, and a pole steps once the
+  time since its last step passes a share of its time constant, so a period a few ps longer (the
+  extracted netlist's element order moves the rounding) stepped some pole a period earlier and
+  shifted every later draw: another realisation.  Fix: one stream a term and pole (a 64-bit
+  linear congruential generator seeded by splitmix64 of the seed and the stream's index, Box-
+  Muller for the normal draws), so that a small change of the periods keeps each term's draws
+  (tests/test_loop_model.py); over seeds 1-4 at slow_cold the model then gave 8.30-8.53 bits.
+- **The whole CI took 1.6-1.8 times revision 2's thread time on unchanged benches** (periods
+  2,774 s against 1,598 s, match 1,271 s against 779 s, closed-loop runs 688-885 s against
+  436-518 s; CI run at eeefb0e, 2026-12-22 evening, 8 jobs on 8 cores as before), while the phase
+  detector's bench, whose netlist signoff extracts, took 42 s against 35 s.  Cause not
+  established: the decks and the number of jobs at once were the same; either the machine ran
+  slower, or Magic's element order of the extracted pair (another each run, see above) gave
+  ngspice a sparser or denser matrix ordering.  Not mended; the budgets stand in the pending
+  list with each run's figures.
