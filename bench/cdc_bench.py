@@ -27,8 +27,7 @@ takes with 8 or fewer: failure log).
    agree_unaligned_pct.
 
 Figures (rows in the locked limits): slips, rise_min, power_uw, bit_errors, conv_ms, agree_pct;
-and, per
-sensor value, the ones count, the mean, power per block (DR-1), the closed-minus-open DCO
+and, per sensor value, the ones count, the mean, power per block (DR-1), the closed-minus-open DCO
 period (DR-6) and each run's wall and thread time (DR-5, R2-4); thread_s, the sum.
 A run whose log holds a start state on a missing node, an out-of-range device or an error
 fails the bench (R2-6).
@@ -133,11 +132,11 @@ def parse_detune(argv):
 def open_loop_runs(out, common, runs):
     """The open-loop runs, one ring at a time (decks.open_loop), one after another.
 
-    Returns ({sensor pF: SCO period}, {code: DCO period}, [the SCO's high share a run],
+    Returns ({sensor pF: SCO period}, {code: DCO period}, {sensor pF: the SCO's high share},
     thread s); prints each run's wall and thread time.
     """
     vdd = common["vdd"]
-    t_sco, t_dco, duty, thread_total = {}, {}, [], 0.0
+    t_sco, t_dco, duty, thread_total = {}, {}, {}, 0.0
     for ring, cs, code in runs:
         name = f"open_{ring}_{tag(cs)}" if ring == "sco" else f"open_dco_code{code}"
         folder = out / name
@@ -149,7 +148,7 @@ def open_loop_runs(out, common, runs):
         if ring == "sco":
             t_sco[cs] = m.open_period(rises)
             falls = m.crossings(w["time"], w[node], vdd / 2, "fall", hyst=0.1 * vdd)
-            duty.append(loop_model.high_share(rises[m.OPEN_SKIP:m.OPEN_EDGES], falls))
+            duty[cs] = loop_model.high_share(rises[m.OPEN_SKIP:m.OPEN_EDGES], falls)
         else:
             t_dco[code] = m.open_period(rises)
         print(f"wall_s_{name} = {wall:.1f}")
@@ -180,7 +179,7 @@ def main(argv):
         print(f"mean_open_{tag(cs)} = {m.implied_mean(t_sco_open[cs], t_dco0, t_dco1):.5f}")
     # the loop model's parameters, from the three in-range SCO runs and the DCO's two
     fit = loop_model.fit_periods({c: t_sco_open[c] for c in CS_PF}, t_dco0, t_dco1)
-    params = loop_model.model_params(fit, float(np.mean(duty)))
+    params = loop_model.model_params(fit, float(np.mean([duty[c] for c in CS_PF])))
     loop_model.print_params(fit, params)
     if detune is not None:
         # DR-3, outside CI: 1.0 pF at slow_cold, 1.5 pF at fast_hot, the SCO detuned by the

@@ -88,7 +88,7 @@ def start_state(dco_rises, sco_falls, code_first):
     return float(later[0] - dco_rises[0]), int(code_first)
 
 
-def _iverilog(folder, name, sources, params, plusargs=()):
+def _iverilog(folder, name, sources, params):
     """Compile and run one Icarus bench in folder; return its standard output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -106,7 +106,7 @@ def _iverilog(folder, name, sources, params, plusargs=()):
     # iverilog exits 0 on a parameter value it cannot read, with only a message
     if comp.returncode != 0 or re.search(r"(?i)error|warning", comp.stdout + comp.stderr):
         raise MeasureError(f"iverilog failed in {folder}: {(comp.stdout + comp.stderr).strip()[:400]}")
-    run = subprocess.run(["vvp", "-n", f"{name}.vvp", *plusargs], cwd=folder,
+    run = subprocess.run(["vvp", "-n", f"{name}.vvp"], cwd=folder,
                          capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -124,12 +124,9 @@ def _figure(text, name):
         raise MeasureError(f"'{name} = {found[0]}' is not a number") from None
 
 
-def model_params(fit, duty, noise=None):
-    """The model's parameters from a period fit, the SCO's high share and its noise terms."""
-    p = dict(T0=fit["T0"], K=fit["K"], CB=fit["CB"], CR=fit["CR"], DUTY=float(duty))
-    for key, value in (noise or {}).items():
-        p[key] = float(value)
-    return p
+def model_params(fit, duty):
+    """The model's period parameters from a period fit and the SCO's high share."""
+    return dict(T0=fit["T0"], K=fit["K"], CB=fit["CB"], CR=fit["CR"], DUTY=float(duty))
 
 
 def print_params(fit, params):

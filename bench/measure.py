@@ -19,17 +19,18 @@ class MeasureError(Exception):
     """A waveform or an argument from which no figure can be taken."""
 
 
-def read_wrdata(path):
+def read_wrdata(path, least_rows=2):
     """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: array}; the first column is the scale (time, or frequency).
+    Returns {name: array}; the first column is the scale (time, or frequency).  A waveform needs
+    two rows or more; a table of scalars (an operating point) may ask for one (least_rows=1).
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
     lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: {len(lines)} lines, too few for a waveform")
+    if len(lines) < 1 + least_rows:
+        raise MeasureError(f"{path}: {len(lines)} lines, too few for {least_rows} rows of data")
     names = lines[0].split()
     if not names or _is_number(names[0]):
         raise MeasureError(f"{path}: the first line is not a header of vector names")

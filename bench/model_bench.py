@@ -66,7 +66,7 @@ def main():
     # ---- 1. periods, one ring at a time ----
     t_sco, t_dco, duty, _ = cdc_bench.open_loop_runs(out, common, cdc_bench.OPEN_RUNS)
     fit = lm.fit_periods(t_sco, t_dco[0], t_dco[1])
-    params = lm.model_params(fit, float(np.mean(duty)))
+    params = lm.model_params(fit, float(np.mean([duty[c] for c in cdc_bench.CS_PF])))
     lm.print_params(fit, params)
 
     # ---- 2. noise terms (an estimate from .noise) ----
@@ -83,8 +83,7 @@ def main():
     print(f"model_b_com = {noise['B_COM']:.4e}")
     print(f"model_f_pole_khz = {noise['F_POLE'] * 1e-3:.3f}")
     print(f"stage_weight_sum = {noise['weight_sum']:.4f}")
-    for key in ("SIG_W", "B_OWN", "A_COM", "B_COM", "F_POLE"):
-        params[key] = noise[key]
+    params.update({key: noise[key] for key in ("SIG_W", "B_OWN", "A_COM", "B_COM", "F_POLE")})
 
     # ---- 3. ENOB and its split ----
     f_min = 1.0 / (WORDS * 512 * t_mid)          # the record's length: the lowest flicker pole

@@ -320,7 +320,7 @@ wrdata tran.txt {nodes}
 
 def read_row(path, names):
     """One row of values written by wrdata of scalars (op.txt, ac.txt): {name: value}."""
-    data = _read_table(path)
+    data = m.read_wrdata(path, least_rows=1)
     out = {}
     for name in names:
         if name not in data:
@@ -329,33 +329,9 @@ def read_row(path, names):
     return out
 
 
-def _read_table(path):
-    """A wrdata table (wr_vecnames, wr_singlescale) of one or more rows: {name: array}."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no such file")
-    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
-    if len(lines) < 2:
-        raise NoiseError(f"{path}: no data")
-    names = [n.lower() for n in lines[0].split()]
-    rows = []
-    for n, ln in enumerate(lines[1:], start=2):
-        cells = ln.split()
-        if len(cells) != len(names):
-            raise NoiseError(f"{path}:{n}: {len(cells)} values under {len(names)} names")
-        try:
-            rows.append([float(c) for c in cells])
-        except ValueError:
-            raise NoiseError(f"{path}:{n}: not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: a value is not finite")
-    return {name: data[:, k] for k, name in enumerate(names)}
-
-
 def read_spectrum(path):
     """(f in Hz, PSD) from a wrdata file of onoise_spectrum (a density in V/sqrt(Hz)): squared."""
-    data = _read_table(path)
+    data = m.read_wrdata(path)
     if "frequency" not in data or "onoise_spectrum" not in data:
         raise NoiseError(f"{path}: not a noise spectrum (columns {sorted(data)})")
     f, v = data["frequency"], data["onoise_spectrum"]
@@ -704,6 +680,7 @@ def figures(res):
     out["period_us"] = res["period"] * 1e6
     out["thread_s_noise"] = res["thread_s"]["noise"]
     out["thread_s_tran"] = res["thread_s"]["tran"]
+    out["thread_s"] = res["thread_s"]["noise"] + res["thread_s"]["tran"]   # bench/thread_table.py
     return out
 
 

@@ -229,3 +229,13 @@ def test_handoff_errors_checks_the_whole_register_window():
     assert m.handoff_errors(tt, data2, code2, e2, 1e-9, 1e-9, 0.6, 0.45) == 1
     with pytest.raises(m.MeasureError):
         m.handoff_errors(t, late, code, np.array([]), 1e-9, 1e-9, 0.6, 0.45)
+
+
+def test_read_wrdata_one_row_only_when_asked(tmp_path):
+    # a table of operating-point scalars has one row: read it when asked, refuse it as a waveform
+    path = tmp_path / "op.txt"
+    path.write_text(" vgn_op vgp_op\n 3.1e-01 6.2e-01\n")
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(path)
+    row = m.read_wrdata(path, least_rows=1)
+    assert row["vgn_op"][0] == pytest.approx(0.31) and row["vgp_op"][0] == pytest.approx(0.62)

@@ -241,7 +241,7 @@ def test_a_spectrum_is_read_and_squared():
                                   "ring_noise_spectrum_wrongname.txt",
                                   "ring_noise_spectrum_ragged.txt", "no_such_file.txt"])
 def test_a_garbled_spectrum_fails(name):
-    with pytest.raises(rn.NoiseError):
+    with pytest.raises(m.MeasureError):          # measure.read_wrdata's, or the spectrum's own
         rn.read_spectrum(CASES / name)
 
 

@@ -249,3 +249,7 @@ used the project's netlists and the kit's models in a folder under /tmp.
   slower, or Magic's element order of the extracted pair (another each run, see above) gave
   ngspice a sparser or denser matrix ordering.  Not mended; the budgets stand in the pending
   list with each run's figures.
+- **The decimator did not fit the core first asked of the flow** (about 60 x 60 um, from the
+  flow helper's first runs): after synthesis its cells alone took 17,850 um2 (171 flops, 8,377
+  um2 of them).  Fix: the core from a 40 % utilisation (flow/config.mk), 251 x 251 um of die,
+  routed with 0 violations.

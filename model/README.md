@@ -18,7 +18,7 @@ T0 and K come from the SCO's open-loop periods at 1.0, 1.25 and 1.5 pF (least sq
 CR from the DCO's at code 0 and 1, expressed in the sensor's farads (the rings are one cell);
 all four from runs with one ring running and the other held (the plan's second review, case 2),
 on the extracted pair.  DUTY is the SCO's measured high share.  MIS (default 0) offsets the SCO
-alone, for a chip simulation of a mismatched part (the match bench's sigma, 0.87 % at tt).
+alone, for a chip simulation of a mismatched part (the match bench's sigma, 0.87 % at tt, extracted pair, CI run at 968393b).
 The 1.2 V clock is the inverted DCO (it rises half a DCO period after BS moves); BS follows the
 code TCQ after the DCO edge.
 
