@@ -21,8 +21,10 @@ test: pytest signoff
 pytest: setup
 	$(PY) -m pytest -q tests
 
+## every configuration runs, one after another; the target fails at the end if any failed
 signoff: setup layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@failed=""; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || failed="$$failed $$c"; done; \
+	  if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 ## the main job: the whole circuit converting at the typical corner (1.0, 1.25, 1.5 pF)
 main: setup layout
@@ -61,11 +63,12 @@ layout: layout-osc_pair layout-pd
 
 layout-osc_pair:
 	@mkdir -p build/layout
-	@rm -f build/layout/osc_pair.gds build/layout/osc_pair_extracted.spice
+	@rm -f build/layout/osc_pair.gds build/layout/osc_pair_magic.spice build/layout/osc_pair_extracted.spice
 	OSC_PAIR_GDS=build/layout/osc_pair.gds timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_pair.tcl \
 	  < /dev/null > build/layout/osc_pair.log 2>&1
-	@if grep -q '^ERROR' build/layout/osc_pair.log || [ ! -s build/layout/osc_pair_extracted.spice ]; then \
+	@if grep -q '^ERROR' build/layout/osc_pair.log || [ ! -s build/layout/osc_pair_magic.spice ]; then \
 	  grep -A8 '^ERROR' build/layout/osc_pair.log; echo "layout-osc_pair: see build/layout/osc_pair.log"; exit 1; fi
+	$(PY) layout/canonical.py build/layout/osc_pair_magic.spice build/layout/osc_pair_extracted.spice
 	@grep '^osc_pair:' build/layout/osc_pair.log
 
 ## the drawn phase detector: build/layout/pd.gds from layout/pd.tcl with the kit's Magic

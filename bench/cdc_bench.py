@@ -6,9 +6,10 @@ $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the cells), runs the
 $SIGNOFF_DIR, one folder and one ngspice thread a run, and prints its figures as
 `name = number`.
 
-The runs go one after another: signoff's own -j then sets how many ngspice run at once, so the
-cores are never oversubscribed (with 10-14 runs on 8 cores a run took 1.7x the thread time it
-takes with 8 or fewer: failure log).
+The open-loop runs go one after another; the closed-loop runs side by side while the machine
+has a core free (runner.side_by_side), so that CI's critical path is one closed-loop run, not
+three, without oversubscribing the cores (with 10-14 runs on 8 cores a run took 1.7x the thread
+time it takes with 8 or fewer: failure log).
 
 1. Open loop (five runs): cdc_core with CODE driven from a source through 10 kohm and one ring
    running while the other is held (its stage-1 node tied to VDDA): the SCO alone at 1.0, 1.25
@@ -34,23 +35,21 @@ fails the bench (R2-6).
 """
 
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent / "model")]
 import measure as m  # noqa: E402
 import decks  # noqa: E402
+import runner  # noqa: E402
 import loop_model  # noqa: E402
+from decks import OPEN_RUNS, tag  # noqa: E402
 
 CS_PF = (1.0, 1.25, 1.5)
-# the open-loop runs: (running ring, sensor pF, code); the SCO's at each sensor value, the
-# DCO's at both codes (the held SCO's sensor value does not matter)
-OPEN_RUNS = (("sco", 1.0, 0), ("sco", 1.25, 0), ("sco", 1.5, 0), ("dco", 1.25, 0), ("dco", 1.25, 1))
 # DR-7, outside CI (`make open-sensor`): the sensor missing, only its lead stub of 1 fF on the pad
 OPEN_SENSOR_CS_PF = (0.001,)
 OPEN_SENSOR_OPEN_RUNS = OPEN_RUNS + (("sco", 0.001, 0),)
@@ -61,48 +60,6 @@ MARGIN = 1       # cycle run after the window (the SCO edge after the last DCO e
 SETUP = 1e-9     # s: the decimator register's window around the 1.2 V clock edge; the kit's
 HOLD = 1e-9      # sg13g2_dfrbp_1 asks at most 0.76 ns of setup and 0.09 ns of hold in its slow
                  # Liberty (1.08 V, 125 C)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"cdc bench: ${name} is not set (run it through signoff)")
-    return value
-
-
-# Lines of an ngspice log that void a run.  ngspice only warns where a start state names a node
-# that the netlist lacks (an extracted cell has no inner schematic node, R2-6) and goes on from
-# no initial condition; or where a device size is outside its model's range.
-LOG_FAULTS = re.compile(r"(?im)^(?:Warning ?: IC on non-existent node.*|Warning from checkvalid.*|"
-                        r"Warning: (?:upper|lower) limit.*|.*timestep too small.*|"
-                        r"Error\b.*|.*simulation\(s\) aborted.*|.*interrupted due to error.*)$")
-
-
-def log_faults(text):
-    """The lines of an ngspice log that make its run worthless (empty if none)."""
-    return [m.strip() for m in LOG_FAULTS.findall(text)]
-
-
-def run_ngspice(folder, deck_text):
-    """Write deck.sp in its own folder and run ngspice there; return (wall s, thread s)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck_text)
-    t0 = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-    wall = time.monotonic() - t0
-    rc = os.waitstatus_to_exitcode(status)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    faults = log_faults(text)
-    if rc != 0 or faults:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {rc}): {'; '.join(faults[:2])}")
-    return wall, usage.ru_utime + usage.ru_stime
-
-
-def tag(cs):
-    return f"c{cs:.2f}".replace(".", "p")
 
 
 def detuned_values(cs, delta_pct, t_sco, k_sco):
@@ -129,48 +86,21 @@ def parse_detune(argv):
     return [mean + 3 * sigma, mean - 3 * sigma]
 
 
-def open_loop_runs(out, common, runs):
-    """The open-loop runs, one ring at a time (decks.open_loop), one after another.
-
-    Returns ({sensor pF: SCO period}, {code: DCO period}, {sensor pF: the SCO's high share},
-    thread s); prints each run's wall and thread time.
-    """
-    vdd = common["vdd"]
-    t_sco, t_dco, duty, thread_total = {}, {}, {}, 0.0
-    for ring, cs, code in runs:
-        name = f"open_{ring}_{tag(cs)}" if ring == "sco" else f"open_dco_code{code}"
-        folder = out / name
-        wall, thread = run_ngspice(folder, decks.open_loop(cs_pf=cs, code=code, ring=ring, **common))
-        thread_total += thread
-        w = m.read_wrdata(folder / "wave.txt")
-        node = decks.RUNS[ring]
-        rises = m.crossings(w["time"], w[node], vdd / 2, "rise", hyst=0.1 * vdd)
-        if ring == "sco":
-            t_sco[cs] = m.open_period(rises)
-            falls = m.crossings(w["time"], w[node], vdd / 2, "fall", hyst=0.1 * vdd)
-            duty[cs] = loop_model.high_share(rises[m.OPEN_SKIP:m.OPEN_EDGES], falls)
-        else:
-            t_dco[code] = m.open_period(rises)
-        print(f"wall_s_{name} = {wall:.1f}")
-        print(f"thread_s_{name} = {thread:.1f}")
-    return t_sco, t_dco, duty, thread_total
-
-
 def main(argv):
     t_start = time.monotonic()
     open_sensor = "--open-sensor" in argv
     detune = parse_detune(argv)
     cs_list = OPEN_SENSOR_CS_PF if open_sensor else CS_PF
     open_runs = OPEN_SENSOR_OPEN_RUNS if open_sensor else OPEN_RUNS
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    out = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
+    header = runner.env("SIGNOFF_HEADER")
+    netlist = runner.env("SIGNOFF_NETLIST")
+    out = Path(runner.env("SIGNOFF_DIR"))
+    vdd = float(runner.env("SIGNOFF_VDD"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     common = dict(header=header, netlist=netlist, vdd=vdd, vddd=vddd)
 
     # ---- 1. open loop, one ring at a time ----
-    t_sco_open, t_dco_open, duty, thread_total = open_loop_runs(out, common, open_runs)
+    t_sco_open, t_dco_open, duty, thread_total = decks.open_loop_runs(out, common, open_runs)
     t_dco0, t_dco1 = t_dco_open[0], t_dco_open[1]
     print(f"t_dco0_open_us = {t_dco0 * 1e6:.5f}")
     print(f"t_dco1_open_us = {t_dco1 * 1e6:.5f}")
@@ -196,15 +126,19 @@ def main(argv):
 
     # ---- 2. closed loop ----
     slips, ones, power, bit_err, period, agree = {}, {}, {}, {}, {}, {}
+    closed = []
     for cs in cs_list:
-        folder = out / f"closed_{tag(cs)}"
         # locked, the DCO's mean period is the SCO's; out of range the code beats and the
         # DCO's mean period may lie anywhere between its own two, so the longer is taken;
         # 2 % more covers the settling cycles and the closed-minus-open period (DR-6, < 0.1 %)
         locked = t_dco0 <= t_sco_open[cs] <= t_dco1
         t_dco = t_sco_open[cs] if locked else t_dco1
         t_stop = (SETTLE + WINDOW + MARGIN + 1) * t_dco * 1.02
-        wall, thread = run_ngspice(folder, decks.closed_loop(cs_pf=cs, t_stop=t_stop, **common))
+        closed.append((out / f"closed_{tag(cs)}", decks.closed_loop(cs_pf=cs, t_stop=t_stop, **common)))
+    # side by side while cores are free (R3-11): each run is its own, so the order and the
+    # overlap move no figure
+    times = runner.side_by_side([(runner.run_ngspice, folder, deck) for folder, deck in closed])
+    for cs, (folder, _), (wall, thread) in zip(cs_list, closed, times):
         thread_total += thread
         r = closed_loop_figures(m.read_wrdata(folder / "wave.txt"), vdd, vddd)
         slips[cs], ones[cs], power[cs], bit_err[cs], period[cs] = (
@@ -243,7 +177,7 @@ def main(argv):
         print(f"agree_unaligned_pct_{t} = {100.0 * abs(ones_fixed - r['ones']) / WINDOW:.3f}")
 
     print(f"thread_s_ngspice = {thread_total:.1f}")
-    print(f"thread_s = {loop_model.threads():.1f}")        # every child: ngspice and Icarus
+    print(f"thread_s = {runner.threads():.1f}")        # every child: ngspice and Icarus
     print(f"wall_s = {time.monotonic() - t_start:.0f}")
     if detune is not None:
         print(f"detuned_slips = {sum(slips.values())}")

@@ -1,21 +1,24 @@
-"""ngspice decks of the cdc command bench: the whole circuit, open loop and closed loop.
-
-Both instantiate cdc_core (spice/cdc.sp) with an ammeter in each block's VDDA pin, the sensor
-bench model on SENS and the decimator's input pins and wires as the 1.2 V outputs' load.  Closed,
-Q and CODE are one net, as in cdc; open, CODE comes from a source through 10 kohm, and one ring
-runs while the other is held (its stage-1 node tied to VDDA through 10 kohm): the loop model's
-periods are each ring's own, with no pull from the other ring (the plan's second review, case 2).
+# ==============================================================================================
+# decks.py: the whole converter's decks and open-loop runs
+# ==============================================================================================
+"""Both decks instantiate cdc_core (spice/cdc.sp) with an ammeter in each block's VDDA pin, the
+sensor bench model on SENS and the decimator's input pins as the 1.2 V load.  Closed, Q and CODE
+are one net, as in cdc; open, CODE comes from a source through 10 kohm, and one ring runs while
+the other is held (its stage-1 node tied to VDDA through 10 kohm), so that each ring's period is
+its own, with no pull from the other ring (the plan's second review, case 2).
 """
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+import measure as m  # noqa: E402
+import runner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
 OPEN_LIMIT = 400e-6      # s: an open-loop run that has not made its edges by then has failed
+RECORD = ROOT / "bench" / "record.ctl"
 TMAX = 20e-9             # s: largest time step (the truncation tolerances place the edges)
 LOAD_NODE = "v(xdut.xosc.load)"   # the DCO's stage-1 node: a labelled net of osc_pair (R2-6)
 
@@ -78,49 +81,85 @@ tran 2n {t_stop:.6g} 0 {TMAX:g}
 {WRITE_AND_END}"""
 
 
-def until_edges(node, vdd, need, limit, first, step="2u", tstep="2n"):
-    """A transient that runs to `first`, then goes on in `step` pieces until `node` has made
-    `need` rising edges through vdd/2 (a record length in cycles, R2-7) or `limit` is near."""
-    return f"""\
-let tnext = {first}
-stop when time > $&tnext
-tran {tstep} {limit:g} 0 {TMAX:g}
-let done = 0
-while done = 0
-  let xr = {node} gt {vdd / 2:g}
-  let n = length(xr)
-  let er = mean((xr[1,n-1] - xr[0,n-2]) gt 0)*(n-1)
-  if er ge {need}
-    let done = 1
-  end
-  if tnext gt {limit - 10e-6:g}
-    let done = 1
-  end
-  if done = 0
-    let tnext = tnext + {step}
-    delete all
-    stop when time > $&tnext
-    resume
-  end
-end
-"""
+def record(nodes, need, guess, limit=OPEN_LIMIT):
+    """A record of `need` rising edges of each of `nodes` (bench/record.ctl): one transient
+    whose first length comes from the guessed period (efficiency only), rerun once if short."""
+    return (f"let need = {need}\n"
+            f"let tstop = {1e-6 + (need - 0.5) * guess:.6g}\n"
+            f"let tlimit = {limit:g}\n"
+            f"set rings = ( {' '.join(nodes)} )\n"
+            f".include {RECORD}\n")
 
 
-def open_control(vdd, ring):
-    """A transient until the running ring has made measure.OPEN_EDGES rising edges, as
-    periods.sp and match.sp do with both rings."""
-    return (f".control\nsave time {' '.join(SAVED)}\n"
-            + until_edges(RUNS[ring], vdd, measure.OPEN_EDGES, OPEN_LIMIT, "10u") + WRITE_AND_END)
+def open_control(ring, guess):
+    """A transient until the running ring has made measure.OPEN_EDGES rising edges."""
+    return (f".control\nsave time v(vdda) {' '.join(SAVED)}\n"
+            + record([RUNS[ring]], m.OPEN_EDGES, guess) + WRITE_AND_END)
 
 
-def open_loop(header, netlist, vdd, vddd, cs_pf, code, ring):
+def open_loop(header, netlist, vdd, vddd, cs_pf, code, ring, guess):
     """One ring running open loop (ring = "sco" or "dco"), the other held."""
     other = {"sco": "dco", "dco": "sco"}[ring]
     return (f"* cdc open loop, the {ring} alone: sensor {cs_pf} pF, code {code}\n"
             + body(header, netlist, vdd, vddd, cs_pf, closed=False, code=code, hold=other)
-            + open_control(vdd, ring))
+            + open_control(ring, guess))
 
 
 def closed_loop(header, netlist, vdd, vddd, cs_pf, t_stop):
     return (f"* cdc closed loop: sensor {cs_pf} pF\n"
             + body(header, netlist, vdd, vddd, cs_pf, closed=True) + control(t_stop))
+
+
+# the open-loop runs: (running ring, sensor pF, code); the SCO's at each sensor value, the
+# DCO's at both codes (the held SCO's sensor value does not matter)
+OPEN_RUNS = (("sco", 1.0, 0), ("sco", 1.25, 0), ("sco", 1.5, 0), ("dco", 1.25, 0), ("dco", 1.25, 1))
+FIRST_GUESS = 2.6e-6     # s: the first run's period at tt (efficiency only: a short guess costs a rerun)
+
+
+def next_guess(t_sco, t_dco, ring, code):
+    """A run's guessed period from the runs before it (efficiency only)."""
+    if not t_sco:
+        return FIRST_GUESS
+    loads = sorted(t_sco)
+    step = t_sco[loads[-1]] - t_sco[loads[0]] if len(loads) > 1 else 0.0
+    if ring == "sco" and len(loads) == 1:
+        return 1.15 * t_sco[loads[0]]         # the next 0.25 pF: under 15 % longer
+    if ring == "sco":
+        return t_sco[loads[-1]] + 1.1 * step / (len(loads) - 1)       # affine in the load
+    if code == 1 and 0 in t_dco:
+        return t_dco[0] + 2.5 * step       # Cr spans about 2.2 times the sensor's 0.5 pF
+    return t_sco[loads[0]]
+
+
+def open_loop_runs(out, common, runs):
+    """The open-loop runs, one ring at a time (open_loop), one after another.
+
+    Returns ({sensor pF: SCO period}, {code: DCO period}, {sensor pF: the SCO's high share},
+    thread s); prints each run's wall and thread time.
+    """
+    vdd = common["vdd"]
+    t_sco, t_dco, duty, thread_total = {}, {}, {}, 0.0
+    for ring, cs, code in runs:
+        name = f"open_{ring}_{tag(cs)}" if ring == "sco" else f"open_dco_code{code}"
+        folder = out / name
+        guess = next_guess(t_sco, t_dco, ring, code)
+        wall, thread = runner.run_ngspice(folder, open_loop(cs_pf=cs, code=code, ring=ring,
+                                                            guess=guess, **common))
+        thread_total += thread
+        w = m.read_wrdata(folder / "wave.txt")
+        node = RUNS[ring]
+        rises = m.crossings(w["time"], w[node], vdd / 2, "rise", hyst=0.1 * vdd)
+        if ring == "sco":
+            t_sco[cs] = m.open_period(rises)
+            falls = m.crossings(w["time"], w[node], vdd / 2, "fall", hyst=0.1 * vdd)
+            duty[cs] = m.high_share(rises[m.OPEN_SKIP:m.OPEN_EDGES], falls)
+        else:
+            t_dco[code] = m.open_period(rises)
+        print(f"wall_s_{name} = {wall:.1f}")
+        print(f"thread_s_{name} = {thread:.1f}")
+    return t_sco, t_dco, duty, thread_total
+
+
+def tag(cs):
+    """A sensor value's name in figures: c1p25 for 1.25 pF."""
+    return f"c{cs:.2f}".replace(".", "p")

@@ -4,8 +4,8 @@
 * and the off Cr; the sensor bench model at 0.75 pF, so that sensor plus the 0.25 pF pad
 * estimate equal Cb (1.00 pF), and both loaded nodes carry the same ESD pair and off-switch
 * replica.  signoff runs it once per seeded mismatch sample; each run starts from a defined
-* state, both rings alike (start_open.sp), and goes on in 2 us pieces until both rings have
-* made measure.OPEN_EDGES rising edges.  match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco
+* state, both rings alike (start_open.sp), one transient until both rings have made
+* measure.OPEN_EDGES rising edges (record.ctl).  match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco
 * in % from the mean periods over six cycles after the first (measure.open_period); the row takes its
 * sigma over the samples.  The nominal offset
 * of the two loads (sensor and pad against the MIM array) moves the mean of the samples, not
@@ -30,36 +30,14 @@ XDIG vddd 0 bs clk sco digital_load
 
 .control
 set wall0 = `date +%s`
-* rising edges each ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
-let need = 1 + 6 + 1
 save time v(vdda) v(xdut.sco_a) v(xdut.clk_a)
-let tnext = 10u
-stop when time > $&tnext
-tran 2n 400u 0 20n
-let done = 0
-let vh = v(vdda)[0]/2
-while done = 0
-  let xs = v(xdut.sco_a) gt vh
-  let xd = v(xdut.clk_a) gt vh
-  let n = length(xs)
-  let es = mean((xs[1,n-1] - xs[0,n-2]) gt 0)*(n-1)
-  let ed = mean((xd[1,n-1] - xd[0,n-2]) gt 0)*(n-1)
-  if es ge need
-    if ed ge need
-      let done = 1
-    end
-  end
-  if tnext gt 390u
-    * a ring that does not run: the post script finds too few edges and fails
-    let done = 1
-  end
-  if done = 0
-    let tnext = tnext + 2u
-    delete all
-    stop when time > $&tnext
-    resume
-  end
-end
+* the record: measure.OPEN_EDGES rising edges of each ring (the first left out, six cycles,
+* one more); its first length from the longest period seen at tt (2.8 us; efficiency only)
+let need = 1 + 6 + 1
+let tstop = 1u + (need - 0.5) * 2.8u
+let tlimit = 400u
+set rings = ( v(xdut.sco_a) v(xdut.clk_a) )
+.include record.ctl
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -107,6 +107,21 @@ def sample_at(t, v, times):
     return np.interp(times, t, np.asarray(v, dtype=float))
 
 
+def high_share(rises, falls):
+    """Mean share of the period during which a square wave is high, over its whole cycles."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if len(rises) < 2:
+        raise MeasureError("high_share: two or more rising edges are needed")
+    shares = []
+    for r0, r1 in zip(rises[:-1], rises[1:]):
+        f = falls[(falls > r0) & (falls < r1)]
+        if len(f) != 1:
+            raise MeasureError("high_share: each cycle must hold one falling edge")
+        shares.append((f[0] - r0) / (r1 - r0))
+    return float(np.mean(shares))
+
+
 def window(edges, start, count):
     """Edges start .. start+count (count+1 edges, so count whole cycles)."""
     edges = np.asarray(edges, dtype=float)
@@ -278,6 +293,34 @@ def rest_margins(events, t, v, level):
                 raise MeasureError("rest_margins: the node is high from the start")
             out.append(float(before[-1] - e))
     return np.array(out)
+
+
+# start-up: the reference's final current over the run's last FINAL_S; three full-swing cycles
+FINAL_S = 10e-6
+CYCLES = 3
+MIN_REF_A = 10e-9     # a final current below this is leakage of a reference that never started
+                      # (the running block draws 200-500 nA; an off one leaks up to 4 nA at ff, 70 C)
+
+
+def start_times(t, i_ref, outputs, vdd):
+    """{part: time} of the parts that started, and the list of parts that did not.
+
+    outputs is {ring name: buffered output waveform}.
+    """
+    times, late = {}, []
+    tail = t >= t[-1] - FINAL_S
+    final = float(np.mean(i_ref[tail]))
+    if final > MIN_REF_A:
+        times["reference"] = settle_time(t, i_ref, final, 0.10)
+    else:
+        late.append("reference")
+    for ring, v in outputs.items():
+        done = cycles_done_time(full_swing_rises(t, v, 0.1 * vdd, 0.9 * vdd), CYCLES)
+        if done is None:
+            late.append(ring)
+        else:
+            times[ring] = done
+    return times, late, final
 
 
 def frequency_mismatch_pct(t_sco, t_dco):

@@ -7,9 +7,9 @@ $SIGNOFF_NETLIST; no parameter is typed in.
 
 1. Periods: the cdc bench's five open-loop runs, one ring at a time (the SCO alone at 1.0, 1.25
    and 1.5 pF, the DCO alone at code 0 and 1): T = T0 + K*C through the SCO's, the DCO's loads
-   CB and CR in the sensor's farads, the SCO's high share (bench/loop_model.py).
+   CB and CR in the sensor's farads, the SCO's high share (model/loop_model.py).
 2. Noise: .noise of the ring's starving devices, legs and the bias output that feeds them, at
-   the corner's bias point, and the stages' shares of the period (bench/ring_noise.py).  ngspice
+   the corner's bias point, and the stages' shares of the period (bench/noise.py).  ngspice
    has no periodic noise analysis: the jitter and flicker terms are an estimate from .noise.
    They become the model's noise terms (loop_model.noise_params): the stages' own white noise as
    period jitter, their own flicker, and the legs' common term (white floor and 1/f, with the
@@ -33,10 +33,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cdc_bench  # noqa: E402
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent / "model")]
+import decks  # noqa: E402
 import loop_model as lm  # noqa: E402
-import ring_noise  # noqa: E402
+import noise  # noqa: E402
+import runner  # noqa: E402
 
 NCS = 64
 CS_PF = np.linspace(1.0, 1.5, NCS)
@@ -56,41 +58,41 @@ TERMS = {
 
 def main():
     t_start = time.monotonic()
-    header = cdc_bench.env("SIGNOFF_HEADER")
-    netlist = cdc_bench.env("SIGNOFF_NETLIST")
-    out = Path(cdc_bench.env("SIGNOFF_DIR"))
-    vdd = float(cdc_bench.env("SIGNOFF_VDD"))
+    header = runner.env("SIGNOFF_HEADER")
+    netlist = runner.env("SIGNOFF_NETLIST")
+    out = Path(runner.env("SIGNOFF_DIR"))
+    vdd = float(runner.env("SIGNOFF_VDD"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     common = dict(header=header, netlist=netlist, vdd=vdd, vddd=vddd)
 
     # ---- 1. periods, one ring at a time ----
-    t_sco, t_dco, duty, _ = cdc_bench.open_loop_runs(out, common, cdc_bench.OPEN_RUNS)
+    t_sco, t_dco, duty, _ = decks.open_loop_runs(out, common, decks.OPEN_RUNS)
     fit = lm.fit_periods(t_sco, t_dco[0], t_dco[1])
-    params = lm.model_params(fit, float(np.mean([duty[c] for c in cdc_bench.CS_PF])))
+    params = lm.model_params(fit, float(np.mean([duty[c] for c in (1.0, 1.25, 1.5)])))
     lm.print_params(fit, params)
 
     # ---- 2. noise terms (an estimate from .noise) ----
     t_mid = fit["T0"] + fit["K"] * (fit["CB"] + 0.5 * fit["CR"])   # the locked period, mid-range
-    res = ring_noise.characterise(out / "noise", header, netlist, vdd)
+    res = noise.characterise(out / "noise", header, netlist, vdd)
     own, common_term = lm.ring_figures(res)
-    noise = lm.noise_params(own, common_term, t_mid)
+    terms = lm.noise_params(own, common_term, t_mid)
     for (k, side), st in sorted(own.items()):
         print(f"stage_weight_s{k}_{side.lower()} = {st['weight']:.4f}")
     print(f"thread_s_noise = {sum(res['thread_s'].values()):.1f}")
-    print(f"model_sig_w_ns = {noise['SIG_W'] * 1e9:.4f}")
-    print(f"model_b_own = {noise['B_OWN']:.4e}")
-    print(f"model_a_com = {noise['A_COM']:.4e}")
-    print(f"model_b_com = {noise['B_COM']:.4e}")
-    print(f"model_f_pole_khz = {noise['F_POLE'] * 1e-3:.3f}")
-    print(f"stage_weight_sum = {noise['weight_sum']:.4f}")
-    params.update({key: noise[key] for key in ("SIG_W", "B_OWN", "A_COM", "B_COM", "F_POLE")})
+    print(f"model_sig_w_ns = {terms['SIG_W'] * 1e9:.4f}")
+    print(f"model_b_own = {terms['B_OWN']:.4e}")
+    print(f"model_a_com = {terms['A_COM']:.4e}")
+    print(f"model_b_com = {terms['B_COM']:.4e}")
+    print(f"model_f_pole_khz = {terms['F_POLE'] * 1e-3:.3f}")
+    print(f"stage_weight_sum = {terms['weight_sum']:.4f}")
+    params.update({key: terms[key] for key in ("SIG_W", "B_OWN", "A_COM", "B_COM", "F_POLE")})
 
     # ---- 3. ENOB and its split ----
     f_min = 1.0 / (WORDS * 512 * t_mid)          # the record's length: the lowest flicker pole
     span = 0.5e-12 / fit["CR"]
     print(f"span_fs = {span:.5f}")
     print(f"f_min_hz = {f_min:.3f}")
-    icarus0 = lm.threads()
+    icarus0 = runner.threads()
     var = {}
     for name, keep in TERMS.items():
         p = {k: v for k, v in params.items()
@@ -109,9 +111,9 @@ def main():
     total = sum(var[k] for k in parts)
     for k in parts:
         print(f"share_pct_{k} = {100.0 * var[k] / total:.2f}")
-    icarus = lm.threads() - icarus0
+    icarus = runner.threads() - icarus0
     print(f"thread_s_icarus = {icarus:.1f}")
-    print(f"thread_s = {lm.threads():.1f}")        # every child: ngspice and Icarus
+    print(f"thread_s = {runner.threads():.1f}")        # every child: ngspice and Icarus
     print(f"wall_s = {time.monotonic() - t_start:.0f}")
     print(f"enob_bits = {enob_all:.3f}")
 

@@ -7,8 +7,9 @@
 * block (schematic), as in the converter; its two outputs' own mismatch (0.2 % sigma, bias_char)
 * is in the figure too, which makes it a little pessimistic for the pair alone.
 * One seeded sample a run, from a defined state (both stage-1 nodes held high: SENS and the
-* labelled LOAD, as bench/start_open.sp), in 2 us pieces until both rings have made
-* measure.OPEN_EDGES rising edges (as match.sp); match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco, whose sigma over the samples is the row.
+* labelled LOAD, as bench/start_open.sp), one transient until both rings have made
+* measure.OPEN_EDGES rising edges (bench/record.ctl); match_post.py prints mismatch_pct =
+* (f_sco - f_dco)/f_dco, whose sigma over the samples is the row.
 .include spice/osc_pair.sp
 .include spice/bias.sp
 .include spice/pd.sp
@@ -38,35 +39,14 @@ XWCA clk_a 0 cparasitic c=15f
 
 .control
 set wall0 = `date +%s`
-* rising edges each ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
-let need = 1 + 6 + 1
 save time v(vdda) v(sco_a) v(clk_a)
-let tnext = 10u
-stop when time > $&tnext
-tran 2n 400u 0 20n
-let done = 0
-let vh = v(vdda)[0]/2
-while done = 0
-  let xs = v(sco_a) gt vh
-  let xd = v(clk_a) gt vh
-  let n = length(xs)
-  let es = mean((xs[1,n-1] - xs[0,n-2]) gt 0)*(n-1)
-  let ed = mean((xd[1,n-1] - xd[0,n-2]) gt 0)*(n-1)
-  if es ge need
-    if ed ge need
-      let done = 1
-    end
-  end
-  if tnext gt 390u
-    let done = 1
-  end
-  if done = 0
-    let tnext = tnext + 2u
-    delete all
-    stop when time > $&tnext
-    resume
-  end
-end
+* the record: measure.OPEN_EDGES rising edges of each ring (the first left out, six cycles,
+* one more); its first length from the longest period seen at tt (2.7 us; efficiency only)
+let need = 1 + 6 + 1
+let tstop = 1u + (need - 0.5) * 2.7u
+let tlimit = 400u
+set rings = ( v(sco_a) v(clk_a) )
+.include bench/record.ctl
 rusage time
 set wr_singlescale
 set wr_vecnames

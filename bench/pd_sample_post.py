@@ -1,11 +1,12 @@
 """Post script of bench/pd_sample.sp: counts the phase detector's sampling errors.
 
-Reads pd_sample.txt (time, v(ck), v(d), v(q), v(vpd)) in $SIGNOFF_DIR.  A sample is a rising
-edge of CK at the pin (its VDDA/2 crossing); its data level is D's at that instant; it is an
-error when Q, 50 ns later, is not within 10% of VDDA of that level's rail.  A sample whose
-nearest data edge (D's VDDA/2 crossing) lies within 1 ns of the clock edge is listed and left
-out (the row asks for 1 ns or more); the bench must still hold, for each data polarity and each
-side of the edge, a sample within 1.0-1.3 ns, or it exits non-zero (its stimulus has drifted).
+Reads pd_sample.txt in $SIGNOFF_DIR by the names the deck's wrdata gives (time, v(ck), v(d),
+v(q), v(vpd)), through measure.read_wrdata.  A sample is a rising edge of CK at the pin (its
+VDDA/2 crossing); its data level is D's at that instant; it is an error when Q, 50 ns later, is
+not within 10% of VDDA of that level's rail.  A sample whose nearest data edge (D's VDDA/2
+crossing) lies within 1 ns of the clock edge is listed and left out (the row asks for 1 ns or
+more); the bench must still hold, for each data polarity and each side of the edge, a sample
+within 1.0-1.3 ns, or it exits non-zero (its stimulus has drifted).
 Prints errors, samples, skipped, min_offset_ns (the closest data edge of a counted sample).
 """
 
@@ -15,45 +16,63 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as m  # noqa: E402
+
 WINDOW = 50e-9      # s: Q is read this long after the clock edge
 MIN_OFF = 1.0e-9    # s: the row's closest data edge
 NEAR = 1.3e-9       # s: each polarity and side needs a sample this close
 SAMPLES = 25        # rising clock edges in the deck
+PINS = ("time", "v(ck)", "v(d)", "v(q)", "v(vpd)")   # the deck's wrdata vectors
 
 
-def crossings(t, v, level):
-    """Times of the crossings of level, linearly interpolated, and their directions (+1 rise)."""
-    s = v - level
-    i = np.where(np.sign(s[:-1]) * np.sign(s[1:]) < 0)[0]
-    tc = t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
-    return tc, np.sign(s[i + 1] - s[i])
+def read_pins(path):
+    """(t, ck, d, q, vpd) from the deck's waveform file, each by its name."""
+    w = m.read_wrdata(path)
+    missing = [name for name in PINS if name not in w]
+    if missing:
+        raise m.MeasureError(f"{path}: no vector {', '.join(missing)}")
+    return tuple(w[name] for name in PINS)
 
 
-def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = np.loadtxt(run_dir / "pd_sample.txt", skiprows=1)
-    t, ck, d, q, vpd = (data[:, j] for j in range(5))
+def data_edges(t, d, level):
+    """D's crossings of level in time order, with their polarity ('rise' or 'fall')."""
+    edges = [(x, "rise") for x in m.crossings(t, d, level, "rise")]
+    edges += [(x, "fall") for x in m.crossings(t, d, level, "fall")]
+    edges.sort()
+    return np.array([x for x, _ in edges]), [p for _, p in edges]
+
+
+def sample_figures(t, ck, d, q, vpd):
+    """The figures of one run: {errors, samples, skipped, min_offset_ns, lines, fault}.
+
+    lines are the '#' lines, one a clock edge; fault says what the stimulus lacks (the count of
+    clock edges, or a polarity and side with no sample within NEAR), else None.
+    """
+    t = np.asarray(t, dtype=float)
     vdd = float(np.median(vpd))
+    if not vdd > 0:
+        raise m.MeasureError(f"the cell's supply v(vpd) is {vdd} V")
     vh = vdd / 2
-    t_ck, dir_ck = crossings(t, ck, vh)
-    t_ck = t_ck[dir_ck > 0]
-    t_d, dir_d = crossings(t, d, vh)
+    t_ck = m.crossings(t, ck, vh, "rise")
+    t_d, pol_d = data_edges(t, d, vh)
     errors = skipped = counted = 0
     min_off = np.inf
     near = {}                                     # (polarity, side) -> closest |offset|
+    lines = []
     for tk in t_ck:
         if tk + WINDOW > t[-1]:
             continue
-        d_lvl = np.interp(tk, t, d) > vh
-        q_at = np.interp(tk + WINDOW, t, q)
+        d_lvl = m.sample_at(t, d, [tk])[0] > vh
+        q_at = m.sample_at(t, q, [tk + WINDOW])[0]
         if len(t_d):
             j = int(np.argmin(np.abs(t_d - tk)))
-            off, pol = t_d[j] - tk, ("rise" if dir_d[j] > 0 else "fall")
+            off, pol = t_d[j] - tk, pol_d[j]
         else:
             off, pol = np.inf, "none"
         if abs(off) < MIN_OFF:
             skipped += 1
-            print(f"# left out: clock edge at {tk*1e9:.3f} ns, data edge {off*1e9:+.3f} ns")
+            lines.append(f"# left out: clock edge at {tk*1e9:.3f} ns, data edge {off*1e9:+.3f} ns")
             continue
         counted += 1
         min_off = min(min_off, abs(off))
@@ -62,17 +81,29 @@ def main():
         ok = (q_at > 0.9 * vdd) if d_lvl else (q_at < 0.1 * vdd)
         if not ok:
             errors += 1
-        print(f"# clock {tk*1e9:9.3f} ns  data {pol:4s} {off*1e9:+8.3f} ns  D={int(d_lvl)}"
-              f"  Q(+50 ns)={q_at:.3f} V  {'ok' if ok else 'ERROR'}")
-    print(f"errors = {errors}")
-    print(f"samples = {counted}")
-    print(f"skipped = {skipped}")
-    print(f"min_offset_ns = {min_off*1e9:.3f}")
+        lines.append(f"# clock {tk*1e9:9.3f} ns  data {pol:4s} {off*1e9:+8.3f} ns  D={int(d_lvl)}"
+                     f"  Q(+50 ns)={q_at:.3f} V  {'ok' if ok else 'ERROR'}")
     missing = [f"{p} {s}" for p in ("rise", "fall") for s in ("before", "after")
                if near.get((p, s), np.inf) > NEAR]
+    fault = None
     if missing or counted + skipped != SAMPLES:
-        print(f"# stimulus fault: {counted + skipped} of {SAMPLES} clock edges; "
-              f"no sample within {NEAR*1e9:.1f} ns for: {', '.join(missing) or '-'}")
+        fault = (f"{counted + skipped} of {SAMPLES} clock edges; no sample within "
+                 f"{NEAR*1e9:.1f} ns for: {', '.join(missing) or '-'}")
+    return {"errors": errors, "samples": counted, "skipped": skipped,
+            "min_offset_ns": min_off * 1e9, "lines": lines, "fault": fault}
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    res = sample_figures(*read_pins(run_dir / "pd_sample.txt"))
+    for line in res["lines"]:
+        print(line)
+    print(f"errors = {res['errors']}")
+    print(f"samples = {res['samples']}")
+    print(f"skipped = {res['skipped']}")
+    print(f"min_offset_ns = {res['min_offset_ns']:.3f}")
+    if res["fault"]:
+        print(f"# stimulus fault: {res['fault']}")
         sys.exit(1)
 
 

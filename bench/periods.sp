@@ -4,9 +4,9 @@
 * output on its wire and shifter), the sensor bench model on SENS, the decimator's input pins
 * as the 1.2 V load.  For each supply, three runs: sensor 1.0 pF with code 0, 1.25 and 1.5 pF
 * with code 1.  Each starts from a defined state, both rings alike (start_open.sp: .ic, bias
-* solved by the operating point).  Record length in cycles, not seconds (R2-7): the run goes on
-* in 2 us pieces (stop/resume) until both rings have made measure.OPEN_EDGES rising edges; the
-* post script leaves out the first and averages six whole cycles (measure.open_period).
+* solved by the operating point).  Record length in cycles, not seconds (R2-7): one transient
+* until both rings have made measure.OPEN_EDGES rising edges (record.ctl); the post script
+* leaves out the first and averages six whole cycles (measure.open_period).
 * periods_post.py prints supply_shift_pct, the largest shift of the implied mean
 * (T_sco - T_dco0)/(T_dco1 - T_dco0) from 0.8 to 1.0 V at 1.0, 1.25 and 1.5 pF.
 .include ../spice/bias.sp
@@ -33,8 +33,16 @@ set wr_singlescale
 set wr_vecnames
 compose csv values 1.0 1.25 1.5
 compose codev values 0 1 1
+* each record's first length, efficiency only (a short one costs a rerun): at 0.8 V the previous
+* record's longest period times grow (the first from the typical 2.6 us), at 1.0 V the same
+* record's at 0.8 V times 1.4 (the period grows about as the supply)
+compose grow values 1.0 1.5 1.1
+compose tl08 values 0 0 0
+let tlong = 2.6u
 * rising edges each ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
 let need = 1 + 6 + 1
+let tlimit = 400u
+set rings = ( v(xdut.sco_a) v(xdut.clk_a) )
 foreach v 0.8 1.0
   let k = 0
   while k < 3
@@ -44,38 +52,33 @@ foreach v 0.8 1.0
     alterparam cs=$&c
     alterparam code=$&d
     reset
-    save time v(xdut.sco_a) v(xdut.clk_a)
-    let tnext = 10u
-    delete all
-    stop when time > $&tnext
-    tran 2n 400u 0 20n
-    let done = 0
-    while done = 0
-      let vh = $v/2
-      let xs = v(xdut.sco_a) gt vh
-      let xd = v(xdut.clk_a) gt vh
-      let n = length(xs)
-      let es = mean((xs[1,n-1] - xs[0,n-2]) gt 0)*(n-1)
-      let ed = mean((xd[1,n-1] - xd[0,n-2]) gt 0)*(n-1)
-      if es ge need
-        if ed ge need
-          let done = 1
-        end
-      end
-      if tnext gt 390u
-        * a ring that does not run: the post script finds too few edges and fails
-        let done = 1
-      end
-      if done = 0
-        let tnext = tnext + 2u
-        delete all
-        stop when time > $&tnext
-        resume
-      end
+    save time v(vdda) v(xdut.sco_a) v(xdut.clk_a)
+    if $v = 0.8
+      let tstop = 1u + (need - 0.5) * tlong * grow[k]
+    else
+      let tstop = 1u + (need - 0.5) * tl08[k] * 1.4
     end
+    .include record.ctl
     rusage time
     set fn = "per_v{$v}_cs{$&c}_code{$&d}.txt"
     wrdata $fn v(xdut.sco_a) v(xdut.clk_a)
+    * the longest period of this record: its last edges' spacing, either ring
+    let tlong = 0
+    foreach ring $rings
+      let xr = $ring gt vh
+      let n = length(xr)
+      let up = (xr[1,n-1] - xr[0,n-2]) gt 0
+      let tt = time[1,n-1]
+      let te = tt * up
+      let tlast = vecmax(te)
+      let tprev = vecmax(te * (te lt tlast))
+      if tlast - tprev gt tlong
+        let tlong = tlast - tprev
+      end
+    end
+    if $v = 0.8
+      let tl08[k] = tlong
+    end
     let k = k + 1
   end
 end

@@ -13,6 +13,7 @@ reference whose window ends more than 10% below the other window's final current
 the same running state, so it was still settling).
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -21,7 +22,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
-from startup_post import start_times  # noqa: E402
 
 RAMP_S = 10e-6
 # (name, low level in V, start of the recovery ramp, end of the window), as in startup_dip.sp
@@ -52,7 +52,7 @@ def restart_times(t, i_ref, outputs, vdd):
     out = {}
     for name, _low, t_rec, t_end in DIPS:
         sel = (t >= t_rec) & (t <= t_end)
-        times, late, final = start_times(t[sel], i_ref[sel],
+        times, late, final = m.start_times(t[sel], i_ref[sel],
                                          {ring: v[sel] for ring, v in outputs.items()}, vdd)
         out[name] = [times, late, final, t_rec]
     running = max(r[2] for r in out.values())
@@ -65,6 +65,22 @@ def restart_times(t, i_ref, outputs, vdd):
     return out
 
 
+def worst_restart(res):
+    """({dip name: its restart time}, the worse of them) from restart_times' result; a dip with a
+    late part counts its window's length.  A dip missing, or a time that is not a number >= 0,
+    raises: the worse of two is never taken from one."""
+    per_dip = {}
+    for name, _low, t_rec, t_end in DIPS:
+        if name not in res:
+            raise m.MeasureError(f"no restart figures for the dip {name}")
+        value, late = res[name][0], res[name][1]
+        value = t_end - t_rec if late else value
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise m.MeasureError(f"{name}: restart time {value!r} is not a time")
+        per_dip[name] = float(value)
+    return per_dip, max(per_dip.values())
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -73,18 +89,16 @@ def main():
     check_dips(t, w["v(vdda)"], vdd)
     res = restart_times(t, w["i(vbias)"], {"sco": w["v(xdut.sco_a)"],
                                            "dco": w["v(xdut.clk_a)"]}, vdd)
-    worst = 0.0
+    per_dip, worst = worst_restart(res)
     for name, low, t_rec, t_end in DIPS:
-        value, late, final, parts = res[name]
+        _value, late, final, parts = res[name]
         print(f"i_bias_final_{name}_na = {final * 1e9:.3f}")
         for part, x in parts.items():
             print(f"t_{part}_{name}_us = {x * 1e6:.3f}")
         if late:
-            value = t_end - t_rec
             print(f"# startup_dip: after the dip to {low} V, {', '.join(late)} had not restarted "
                   f"by the end of the window; its time is the window's length, a lower bound")
-        print(f"t_restart_{name}_us = {value * 1e6:.3f}")
-        worst = max(worst, value)
+        print(f"t_restart_{name}_us = {per_dip[name] * 1e6:.3f}")
     print(f"t_restart_us = {worst * 1e6:.3f}")
 
 

@@ -16,7 +16,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
-from startup_post import CYCLES, start_times  # noqa: E402
 
 LATER_S = 20e-6
 ORDERS = ("adfirst", "ddfirst")
@@ -27,9 +26,9 @@ def order_times(w, vdd, vddd):
     t = w["time"]
     sel = t >= LATER_S
     ts = t[sel]
-    times, late, _final = start_times(ts, w["i(vbias)"][sel],
+    times, late, _final = m.start_times(ts, w["i(vbias)"][sel],
                                       {"sco": w["v(xdut.sco_a)"][sel], "dco": w["v(xdut.clk_a)"][sel]}, vdd)
-    for out, cycles in (("bs", 0), ("clk", CYCLES), ("sco", CYCLES)):
+    for out, cycles in (("bs", 0), ("clk", m.CYCLES), ("sco", m.CYCLES)):
         rises = m.full_swing_rises(ts, w[f"v({out})"][sel], 0.1 * vddd, 0.9 * vddd)
         done = m.cycles_done_time(rises, cycles)
         if done is None:

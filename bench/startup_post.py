@@ -13,44 +13,15 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
-
-FINAL_S = 10e-6
-CYCLES = 3
-MIN_REF_A = 10e-9     # a final current below this is leakage of a reference that never started
-                      # (the running block draws 200-500 nA; an off one leaks up to 4 nA at ff, 70 C)
-
-
-def start_times(t, i_ref, outputs, vdd):
-    """{part: time} of the parts that started, and the list of parts that did not.
-
-    outputs is {ring name: buffered output waveform}.
-    """
-    times, late = {}, []
-    tail = t >= t[-1] - FINAL_S
-    final = float(np.mean(i_ref[tail]))
-    if final > MIN_REF_A:
-        times["reference"] = m.settle_time(t, i_ref, final, 0.10)
-    else:
-        late.append("reference")
-    for ring, v in outputs.items():
-        done = m.cycles_done_time(m.full_swing_rises(t, v, 0.1 * vdd, 0.9 * vdd), CYCLES)
-        if done is None:
-            late.append(ring)
-        else:
-            times[ring] = done
-    return times, late, final
-
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     w = m.read_wrdata(folder / "start.txt")
     t = w["time"]
-    times, late, final = start_times(t, w["i(vbias)"], {"sco": w["v(xdut.sco_a)"],
+    times, late, final = m.start_times(t, w["i(vbias)"], {"sco": w["v(xdut.sco_a)"],
                                                          "dco": w["v(xdut.clk_a)"]}, vdd)
     print(f"i_bias_final_na = {final * 1e9:.3f}")
     for name, value in times.items():

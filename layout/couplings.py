@@ -86,7 +86,11 @@ def main():
     fF = 1e15
     print(f"wiring of each ring node in {args.netlist} (fF, all capacitors on the node):")
     print(f"  {'node':<22} {'sco':>8} {'dco':>8} {'dco-sco':>8}")
-    sco_nodes = sorted({n for n in total if ring(n) == "sco"}, key=order)
+    # rows from either ring: a dco ring node whose sco twin has no capacitor still gets its row
+    back = {d: s for s, d in TWIN.items()}
+    sco_nodes = sorted({n for n in total if ring(n) == "sco"}
+                       | {back.get(n, n.replace("xd_", "xs_", 1)) for n in total
+                          if n in back or n.startswith("xd_xr_")}, key=order)
     for s in sco_nodes:
         d = TWIN.get(s, s.replace("xs_", "xd_", 1))
         name = NAMES.get(s, re.sub(r"^xs_xr_|^xs_", "", s).upper())

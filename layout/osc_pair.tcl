@@ -641,7 +641,7 @@ proc main {} {
     # ---- the project's own extraction, for signoff's pex (Magic can't extract the kit's ESD cells):
     # this layout flattened without the two ESD cells, extracted by Magic as signoff does (capacitance
     # only), with the two cells added as the kit's subcircuits, whose models carry their junctions.
-    set ext [file rootname $out]_extracted.spice
+    set ext [file rootname $out]_magic.spice
     foreach cell {diodevdd_2kv diodevss_2kv} {
         select cell esd_$cell
         delete
@@ -668,7 +668,8 @@ proc main {} {
     close $f
     set ports {VDDA VSS IREF_S IREF_D SENS CODE SCO_OUT CLK}
     regsub -line {^\.subckt osc_pair_flat.*$} $text ".subckt osc_pair $ports" text
-    regsub -line {^\.ends.*$} $text "XEP VDDA LOAD VSS diodevdd_2kv\nXEN VDDA LOAD VSS diodevss_2kv\n.ends osc_pair" text
+    regsub -line {^\.ends.*$} $text "* appended: the kit's ESD cells\nXEP VDDA LOAD VSS diodevdd_2kv\nXEN VDDA LOAD VSS diodevss_2kv\n.ends osc_pair" text
+    # Magic's element order changes from run to run: make puts it in one (layout/canonical.py)
     set f [open $ext w]
     puts $f "* osc_pair, extracted by the project: Magic (capacitance only) without the kit's ESD cells, and those cells"
     puts -nonewline $f $text

@@ -1,34 +1,38 @@
 #!/usr/bin/env python3
 """decim bench: compiles and runs the sinc2 decimator's two Icarus benches and prints their figures.
 
-  tb/tb_decim.sv        the decimator driven by the loop model, each word checked   -> failures
-  tb/tb_sinc2_reset.sv  reset from an all-unknown start                             -> unknown_outputs
+  tb/tb_decim.sv        the decimator driven by the loop model, each word checked -> failures
+  tb/tb_sinc2_reset.sv  reset from an all-unknown start  -> unknown_outputs, valid_missing
 
 Works in $SIGNOFF_DIR if set, else build/decim (compile and run logs there), on the sources
-beside this script (a patched copy of the project runs its own).  Prints "failures = N" and
-"unknown_outputs = N", info lines that start with '#', and last "thread_s = X" (the CPU time of
-its iverilog and vvp runs) and "wall_s = X", which bench/thread_table.py reads from every command
-bench's log.  Exits non-zero when a compile or run fails or an expected line is missing or
-garbled: no figure is printed then.
+beside this script (a patched copy of the project runs its own).  Prints "failures = N",
+"unknown_outputs = N" and "valid_missing = N", info lines that start with '#', and last
+"thread_s = X" (the CPU time of its iverilog and vvp runs) and "wall_s = X", which
+bench/thread_table.py reads from every command bench's log.  Exits non-zero when a compile or run
+fails, an expected line is missing or garbled, the reset bench's start was known, it judged other
+than four releases, or valid was missing after one of them: no figure is printed then.
+valid_missing fails the run rather than adding to unknown_outputs (the figure of the locked
+decim_reset row): that figure counts output bits found x or z, and a valid held at 0 is not one.
 """
 
 import os
 import re
-import resource
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import runner  # noqa: E402
 
 # bench name, top module, sources (from the root), figures that its output must hold once each
 BENCHES = [
     ("decim", "tb_decim", ["rtl/sinc2.sv", "model/cdc_loop.sv", "tb/tb_decim.sv"], ["failures"]),
     ("reset", "tb_sinc2_reset", ["rtl/sinc2.sv", "tb/tb_sinc2_reset.sv"],
-     ["unknown_before_reset", "samples", "unknown_outputs"]),
+     ["unknown_before_reset", "samples", "releases", "valid_missing", "unknown_outputs"]),
 ]
+RELEASES = 4                      # the reset bench's releases: two decimators, released twice
 MAX_SHOWN = 12                    # FAIL lines echoed; all of them are in the bench's log
 LINE = re.compile(r"^([a-z_]+) = (.*)$")
 
@@ -56,31 +60,13 @@ def parse(text, names):
     return found
 
 
-def children_cpu():
-    """User and system CPU seconds of the finished child processes (iverilog, vvp)."""
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return use.ru_utime + use.ru_stime
-
-
 def run_bench(name, top, sources, names, folder):
-    """Compile and run one bench in folder; its figures, or BenchError."""
-    vvp = folder / f"{top}.vvp"
-    vvp.unlink(missing_ok=True)
-    missing = [src for src in sources if not (ROOT / src).is_file()]
-    if missing:
-        raise BenchError(f"{name}: no file {missing[0]}")
-    compile_cmd = ["iverilog", "-g2012", "-s", top, "-o", str(vvp)] + [str(ROOT / src) for src in sources]
-    done = subprocess.run(compile_cmd, capture_output=True, text=True)
-    (folder / f"{top}.compile.log").write_text(" ".join(compile_cmd) + "\n" + done.stdout + done.stderr)
-    if done.returncode != 0 or not vvp.is_file():
-        raise BenchError(f"{name}: iverilog exit {done.returncode}; see {folder / (top + '.compile.log')}")
-    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
-    (folder / f"{top}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{name}: vvp exit {done.returncode}; see {folder / (top + '.log')}")
-    if "$finish called" not in done.stdout + done.stderr:
-        raise BenchError(f"{name}: the bench stopped before its $finish; see {folder / (top + '.log')}")
-    return parse(done.stdout, names), done.stdout
+    """Compile and run one bench in folder (bench/runner.py); its figures, or BenchError."""
+    try:
+        out = runner.run_icarus(folder, top, [ROOT / src for src in sources], top=top)
+    except runner.RunError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    return parse(out, names), out
 
 
 def main():
@@ -88,7 +74,7 @@ def main():
         if shutil.which(tool) is None:
             print(f"run_decim: {tool} is not on PATH", file=sys.stderr)
             return 1
-    start, cpu = time.monotonic(), children_cpu()
+    start, cpu = time.monotonic(), runner.threads()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "decim")
     folder.mkdir(parents=True, exist_ok=True)
     figures, outputs = {}, {}
@@ -97,6 +83,14 @@ def main():
             figures[name], outputs[name] = run_bench(name, top, sources, names, folder)
         if figures["reset"]["unknown_before_reset"] == 0:
             raise BenchError("reset: the outputs were known before reset, so the start was not unknown")
+        if figures["reset"]["releases"] != RELEASES:
+            raise BenchError(f"reset: {figures['reset']['releases']} releases judged, {RELEASES} expected")
+        if figures["reset"]["valid_missing"] > 0:
+            for line in outputs["reset"].splitlines():
+                if line.startswith("valid at word 3"):
+                    print(f"# {line}", file=sys.stderr)
+            raise BenchError(f"reset: valid not high at word 3 after {figures['reset']['valid_missing']} "
+                             f"of {RELEASES} releases")
     except BenchError as problem:
         print(f"run_decim: {problem}", file=sys.stderr)
         return 1
@@ -110,10 +104,12 @@ def main():
             print(f"# {line}")
     reset = figures["reset"]
     print(f"# reset: {reset['samples']} samples of 21 output bits (two decimators), "
-          f"{reset['unknown_before_reset']} of 21 unknown before reset")
+          f"{reset['unknown_before_reset']} of 21 unknown before reset; valid high at word 3 after "
+          f"each of {reset['releases']} releases")
     print(f"failures = {figures['decim']['failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
-    print(f"thread_s = {children_cpu() - cpu:.2f}")
+    print(f"valid_missing = {reset['valid_missing']}")
+    print(f"thread_s = {runner.threads() - cpu:.2f}")
     print(f"wall_s = {time.monotonic() - start:.2f}")
     return 0
 

@@ -1,6 +1,7 @@
 // tb_decim: self-checking bench of the sinc2 decimator driven by the loop model (cdc_loop).
-// Six cases side by side, each its own model, decimator and checker (decim_case): three sensor
-// values inside the range, an open sensor, twice the range, and a late analog supply.
+// Seven cases side by side, each its own model, decimator and checker (decim_case): three sensor
+// values inside the range, an open sensor, twice the range, a late analog supply, and a bitstream
+// of ones (full scale: each valid word R^2 = 2^18, the second integrator's top bit reached).
 // Prints a line per word ("word CASE K ...") and, last, "failures = N": every word, valid or
 // locked flag that differs from the bench's own expectation, and every word not reached.
 // Model noiseless (its defaults); fixed start phases; run by tb/run_decim.py.
@@ -24,7 +25,8 @@ module decim_case #(
   parameter real     T_REL    = 20333.0,   // ns: rst_n released (off every clk edge)
   parameter bit      IN_RANGE = 1'b1,      // locked expected high on the valid words, else low
   parameter real     PHASE0   = 0.3e-6,    // s: the model's first SCO falling edge
-  parameter int      NWORDS   = 6          // words checked: 1 .. NWORDS (valid from 3)
+  parameter int      NWORDS   = 6,         // words checked: 1 .. NWORDS (valid from 3)
+  parameter bit      ONES     = 1'b0       // decimator fed ones, not the model's bitstream
 ) ();
   localparam int R   = 512;                // decimation ratio (the RTL's R)
   localparam int LAG = 2;                  // edges from a word's last bit to its load
@@ -33,10 +35,11 @@ module decim_case #(
   real         cs = CS;
   logic        run = 1'b0;
   logic        rst_n;                      // x until asserted at 10 ns (an edge, as on the chip)
-  wire         bs, clk, sco, valid, locked;
+  wire         bs_loop, clk, sco, valid, locked;
+  wire         bs = ONES ? 1'b1 : bs_loop;
   wire  [18:0] word;
 
-  cdc_loop #(.PHASE0(PHASE0)) loop (.cs(cs), .run(run), .bs(bs), .clk(clk), .sco(sco));
+  cdc_loop #(.PHASE0(PHASE0)) loop (.cs(cs), .run(run), .bs(bs_loop), .clk(clk), .sco(sco));
   sinc2    dut  (.clk(clk), .rst_n(rst_n), .bs(bs), .sco(sco), .word(word), .valid(valid),
                  .locked(locked));
 
@@ -50,6 +53,7 @@ module decim_case #(
   real         sum_mean = 0.0;
   int          n_mean = 0;
   int          n_sco = 0, sco_word = 0;      // SCO rising edges seen, and in the last word
+  int          int2_top = 0;               // clk edges with the second integrator's top bit set
 
   initial #(T_RUN) run = 1'b1;
   initial begin #10 rst_n = 1'b0; #(T_REL - 10.0) rst_n = 1'b1; end
@@ -64,6 +68,7 @@ module decim_case #(
 
   always @(posedge clk) if (rst_n === 1'b1) begin
     e++;
+    int2_top += (dut.int2[18] === 1'b1);
     if (e < NB) hist[e] = bs;
     if (e == k * R + LAG) begin sco_word = n_sco; n_sco = 0; end
   end
@@ -84,7 +89,7 @@ module decim_case #(
       string note;
       ref_w = tri_ref(k * R, (k <= 2) ? LAG + 1 : 1);
       ok_v  = (valid === (k >= 3));
-      ok_w  = (k <= 2) || (word === 19'(ref_w));
+      ok_w  = (k <= 2) || (word === 19'(ref_w) && (!ONES || ref_w == R * R));
       ok_l  = (k <= 2) || (locked === IN_RANGE);
       failures += !ok_v + !ok_w + !ok_l;
       note  = (k <= 2) ? "(not valid: word not compared) " : "";
@@ -93,8 +98,13 @@ module decim_case #(
       if (k >= 3) begin sum_mean += word / 262144.0; n_mean++; end
       if (k == NWORDS) begin
         done = 1'b1;
-        $display("case %s cs %.3f pF: mean of valid words %.5f, model (cs - CB)/CR %.5f, failures %0d",
-                 NAME, CS * 1e12, sum_mean / n_mean, (CS - 1.0e-12) / 1.1e-12, failures);
+        if (ONES) begin                              // full scale must reach int2's top bit
+          failures += (int2_top == 0);
+          $display("case %s bitstream of ones: mean of valid words %.5f (full scale %0d), int2[18] set at %0d of %0d clk edges, failures %0d",
+                   NAME, sum_mean / n_mean, R * R, int2_top, e, failures);
+        end else
+          $display("case %s cs %.3f pF: mean of valid words %.5f, model (cs - CB)/CR %.5f, failures %0d",
+                   NAME, CS * 1e12, sum_mean / n_mean, (CS - 1.0e-12) / 1.1e-12, failures);
       end
       k++;
     end else if (k == 1) begin                       // before word 1: still the reset's values
@@ -124,18 +134,21 @@ module tb_decim;
   decim_case #(.NAME("x2"),    .CS(3.00e-12), .PHASE0(0.30e-6), .IN_RANGE(1'b0))    c5 ();
   // late analog supply (DR-8): reset released at 20 us, the rings start at 3 ms
   decim_case #(.NAME("late"),  .CS(1.25e-12), .PHASE0(0.50e-6), .T_RUN(3.0e6))      c6 ();
+  // full scale: ones into the decimator, the loop's clock and SCO from a locked model
+  decim_case #(.NAME("ones"),  .CS(1.25e-12), .PHASE0(0.70e-6), .ONES(1'b1))        c7 ();
 
   initial begin
     int missing;
     fork
-      wait (c1.done && c2.done && c3.done && c4.done && c5.done && c6.done);
+      wait (c1.done && c2.done && c3.done && c4.done && c5.done && c6.done && c7.done);
       #(LIMIT);
     join_any
     missing = (c1.NWORDS + 1 - c1.k) + (c2.NWORDS + 1 - c2.k) + (c3.NWORDS + 1 - c3.k)
-            + (c4.NWORDS + 1 - c4.k) + (c5.NWORDS + 1 - c5.k) + (c6.NWORDS + 1 - c6.k);
+            + (c4.NWORDS + 1 - c4.k) + (c5.NWORDS + 1 - c5.k) + (c6.NWORDS + 1 - c6.k)
+            + (c7.NWORDS + 1 - c7.k);
     if (missing > 0) $display("words not reached within %.1f ms: %0d (each a failure)", LIMIT * 1e-6, missing);
     $display("failures = %0d", c1.failures + c2.failures + c3.failures + c4.failures + c5.failures
-                               + c6.failures + missing);
+                               + c6.failures + c7.failures + missing);
     $finish;
   end
 endmodule

@@ -4,9 +4,13 @@
 //   u_level : rst_n low from time zero with no edge, so only clk edges can take the reset.
 // Both are released off the clk edges, run four words, take a short reset pulse in the middle of
 // a word (between two clk edges) and run four words more.  At each sampled time every output
-// bit (word, valid, locked) must be 0 or 1.  Prints "unknown_before_reset = N" (output bits of
-// u_edge unknown at 1 ns: the start really is unknown), "samples = N" and, last,
-// "unknown_outputs = N": the output bits found x or z, summed over the samples of both.
+// bit (word, valid, locked) must be 0 or 1, and after each release valid must be high at the
+// sample after word 3's load (clk edge 3R+2): an inner register that the reset leaves unknown
+// can hold the outputs at their reset values and stop the words.  Prints "unknown_before_reset = N"
+// (output bits of u_edge unknown at 1 ns: the start really is unknown), "samples = N",
+// "releases = N" (releases judged, two of each decimator), "valid_missing = N" (releases after
+// which valid was not high at word 3) and, last, "unknown_outputs = N": the output bits found x
+// or z, summed over the samples of both.
 // Samples: u_edge at 6 ns (the asynchronous reset, before any clk edge) and at every clk falling
 // edge from the first on; u_level at every clk falling edge from the first on; both 1 ns after
 // the pulse's assertion.  Run by tb/run_decim.py.
@@ -18,6 +22,7 @@ module tb_sinc2_reset;
   localparam real TSCO  = 2503.0;         // ns: SCO period, 511.4 edges a word: locked may rise
   localparam int  WORDS = 4;              // words run after each release
   localparam int  R     = 512;
+  localparam int  VALID_EDGE = 3 * R + 2; // clk edges from a release to word 3's load
 
   logic        clk = 1'b0, sco = 1'b0, bs = 1'b0;
   logic        rst_e;                     // u_edge's rst_n: x until 5 ns
@@ -47,6 +52,9 @@ module tb_sinc2_reset;
 
   int  unknown_outputs = 0, samples = 0, valid_seen = 0, locked_seen = 0;
   bit  sampling = 1'b0;
+  int  edges = -1;                        // clk rises since the last release; -1 in reset
+  int  releases = 0, valid_missing = 0;
+  bit  valid_ok_e, valid_ok_l;            // valid high at word 3, since the last release
 
   task automatic sample_edge();
     int n = unknown(word_e, valid_e, locked_e);
@@ -66,22 +74,44 @@ module tb_sinc2_reset;
     sample_level();
     valid_seen  += (valid_e === 1'b1) + (valid_l === 1'b1);
     locked_seen += (locked_e === 1'b1) + (locked_l === 1'b1);
+    if (edges == VALID_EDGE) begin
+      valid_ok_e = (valid_e === 1'b1);
+      valid_ok_l = (valid_l === 1'b1);
+    end
   end
+  always @(posedge clk) if (edges >= 0) edges++;
+
+  task automatic release_both();
+    rst_e = 1'b1; rst_l = 1'b1;
+    edges = 0; valid_ok_e = 1'b0; valid_ok_l = 1'b0;
+  endtask
+  task automatic judge_valid();           // before the next reset, and at the end
+    string verdict = "FAIL";
+    if (valid_ok_e && valid_ok_l) verdict = "ok";   // a ternary of literals pads "ok" in Icarus
+    releases += 2;
+    valid_missing += !valid_ok_e + !valid_ok_l;
+    $display("valid at word 3 after release %0d: u_edge %b u_level %b (clk edge %0d: %s)",
+             releases / 2, valid_ok_e, valid_ok_l, VALID_EDGE, verdict);
+  endtask
 
   initial begin
     #1   $display("unknown_before_reset = %0d", unknown(word_e, valid_e, locked_e));
     #4   rst_e = 1'b0;                                  // 5 ns
     #1   sample_edge();                                 // 6 ns: asynchronous, no clk edge yet
     sampling = 1'b1;
-    #(4 * TCLK + 300.0) begin rst_e = 1'b1; rst_l = 1'b1; end   // released off the clk edges
+    #(4 * TCLK + 300.0) release_both();                 // released off the clk edges
     #((WORDS * R + 4) * TCLK + 0.37 * R * TCLK);        // four words, then a third into a word
-    begin rst_e = 1'b0; rst_l = 1'b0; end               // a pulse between two clk edges
+    judge_valid();
+    begin rst_e = 1'b0; rst_l = 1'b0; edges = -1; end   // a pulse between two clk edges
     #1 begin sample_edge(); sample_level(); end
-    #200 begin rst_e = 1'b1; rst_l = 1'b1; end
+    #200 release_both();
     #((WORDS * R + 4) * TCLK);
+    judge_valid();
     $display("samples = %0d", samples);
     $display("valid_high_samples = %0d", valid_seen);
     $display("locked_high_samples = %0d", locked_seen);
+    $display("releases = %0d", releases);
+    $display("valid_missing = %0d", valid_missing);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -1,4 +1,4 @@
-"""Tests of the cdc bench's run checks: log faults (R2-6) and the open-loop period window."""
+"""Tests of the benches' run checks (log faults, R2-6), the open-loop window and the detuned values."""
 
 import sys
 from pathlib import Path
@@ -12,12 +12,13 @@ sys.path.insert(0, str(ROOT / "bench"))
 import cdc_bench  # noqa: E402
 import decks  # noqa: E402
 import measure as m  # noqa: E402
+import runner  # noqa: E402
 
 
 def test_a_start_state_on_a_missing_node_voids_the_run():
     # the line ngspice 45 prints for an .ic on a node the (extracted) netlist lacks
     log = "Circuit: x\nWarning : IC on non-existent node - xdut.xosc.xd.load, ignored\nNo. of Data Rows : 9\n"
-    assert cdc_bench.log_faults(log) == ["Warning : IC on non-existent node - xdut.xosc.xd.load, ignored"]
+    assert runner.log_faults(log) == ["Warning : IC on non-existent node - xdut.xosc.xd.load, ignored"]
 
 
 @pytest.mark.parametrize("line", [
@@ -26,12 +27,19 @@ def test_a_start_state_on_a_missing_node_voids_the_run():
     "Warning from checkvalid: w = 20u is greater than wmax",
 ])
 def test_other_faults_void_the_run(line):
-    assert cdc_bench.log_faults(f"a\n{line}\nb\n") == [line.strip()]
+    assert runner.log_faults(f"a\n{line}\nb\n") == [line.strip()]
 
 
 def test_a_clean_log_has_no_faults():
-    log = "Circuit: x\nUsing SPARSE 1.3\nTotal analysis time (seconds) = 4.2\ntran simulation interrupted\n"
-    assert cdc_bench.log_faults(log) == []
+    log = "Circuit: x\nUsing SPARSE 1.3\nTotal analysis time (seconds) = 4.2\nNo. of Data Rows : 9\n"
+    assert runner.log_faults(log) == []
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: Too many iterations without convergence",
+                                  "tran simulation interrupted"])
+def test_an_interrupted_transient_voids_the_run(line):
+    # no deck stops a transient (bench/record.ctl): an interruption is a failure
+    assert runner.log_faults(f"a\n{line}\nb\n") == [line]
 
 
 def test_open_period_takes_the_cycles_after_the_settling_edges():

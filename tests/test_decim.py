@@ -1,6 +1,7 @@
 """Tests of the decim bench (tb/run_decim.py and its two Icarus benches): the real sources pass,
-the planted comb fault and a reset-breaking patch are caught, and output that can't be read fails.
-Each test runs Icarus on a copy of rtl/, model/ and tb/ in its own temporary folder (about 2 s)."""
+the planted comb fault and two reset-breaking patches are caught, the full-scale case reaches the
+second integrator's top bit, and output that can't be read fails.
+Each test runs Icarus on a copy of rtl/, model/, tb/ and bench/ in its own temporary folder (about 2 s)."""
 
 import os
 import shutil
@@ -15,13 +16,13 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import run_decim as rd  # noqa: E402
 
-FIGURES = ("failures", "unknown_outputs")
+FIGURES = ("failures", "unknown_outputs", "valid_missing")
 
 
 def copy_project(tmp_path, patch=None):
-    """rtl/, model/ and tb/ copied to tmp_path/proj, with a patch applied (patch -p1)."""
+    """rtl/, model/, tb/ and bench/ copied to tmp_path/proj, with a patch applied (patch -p1)."""
     proj = tmp_path / "proj"
-    for part in ("rtl", "model", "tb"):
+    for part in ("rtl", "model", "tb", "bench"):
         shutil.copytree(ROOT / part, proj / part, ignore=shutil.ignore_patterns("__pycache__"))
     if patch:
         done = subprocess.run(["patch", "-p1", "--forward", "-i", str(ROOT / patch)], cwd=proj,
@@ -31,7 +32,7 @@ def copy_project(tmp_path, patch=None):
 
 
 def run(tmp_path, proj=ROOT):
-    """The runner of proj in its own run folder: (exit code, {figure: int}, stdout)."""
+    """The runner of proj in its own run folder: (exit code, {figure: int}, stdout and stderr)."""
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
     done = subprocess.run([sys.executable, str(proj / "tb" / "run_decim.py")], env=env,
                           capture_output=True, text=True)
@@ -40,7 +41,7 @@ def run(tmp_path, proj=ROOT):
         name, _, value = line.partition(" = ")
         if name in FIGURES:
             figures[name] = int(value)
-    return done.returncode, figures, done.stdout
+    return done.returncode, figures, done.stdout + done.stderr
 
 
 def edit(path, old, new):
@@ -52,12 +53,12 @@ def edit(path, old, new):
 def test_real_sources_pass(tmp_path):
     code, figures, out = run(tmp_path)
     assert code == 0, out
-    assert figures == {"failures": 0, "unknown_outputs": 0}
+    assert figures == {"failures": 0, "unknown_outputs": 0, "valid_missing": 0}
     lines = [line for line in out.splitlines() if not line.startswith("#")]
-    assert lines[:2] == ["failures = 0", "unknown_outputs = 0"]
-    assert [line.split(" = ")[0] for line in lines[2:]] == ["thread_s", "wall_s"]   # thread table
-    assert 0 < float(lines[2].split(" = ")[1]) < 60
-    assert out.count("# case ") == 6                       # every case reached its last word
+    assert lines[:3] == ["failures = 0", "unknown_outputs = 0", "valid_missing = 0"]
+    assert [line.split(" = ")[0] for line in lines[3:]] == ["thread_s", "wall_s"]   # thread table
+    assert 0 < float(lines[3].split(" = ")[1]) < 60
+    assert out.count("# case ") == 7                       # every case reached its last word
     assert (tmp_path / "run" / "tb_decim.log").is_file()   # works in SIGNOFF_DIR
 
 
@@ -73,6 +74,65 @@ def test_reset_dropped_gives_unknown_outputs(tmp_path):
     assert code == 0, out
     assert figures["unknown_outputs"] > 0
     assert figures["failures"] > 0                         # locked unknown before word 1 there too
+
+
+def test_phase_counter_without_reset_fails_the_reset_test(tmp_path):
+    # every output stays known (0), so only valid's rise after each release can catch it
+    proj = copy_project(tmp_path, "tests/cases/decim_phase_no_reset.patch")
+    code, figures, out = run(tmp_path, proj)
+    assert code != 0
+    assert not set(FIGURES) & set(figures)                 # no figure printed at all
+    assert "valid not high at word 3 after 4 of 4 releases" in out
+    log = (tmp_path / "run" / "tb_sinc2_reset.log").read_text()
+    assert "unknown_outputs = 0" in log                    # what the test alone missed
+    assert "valid_missing = 4" in log
+
+
+def test_reset_log_judges_valid_at_word_3_of_each_release(tmp_path):
+    code, _, out = run(tmp_path)
+    assert code == 0, out
+    log = (tmp_path / "run" / "tb_sinc2_reset.log").read_text()
+    for n in (1, 2):
+        assert f"valid at word 3 after release {n}: u_edge 1 u_level 1 (clk edge 1538: ok)" in log
+    assert "releases = 4" in log and "valid_missing = 0" in log
+
+
+def test_runner_fails_when_a_release_is_not_judged(tmp_path):
+    proj = copy_project(tmp_path)
+    edit(proj / "tb" / "tb_sinc2_reset.sv", "    #((WORDS * R + 4) * TCLK);\n    judge_valid();\n",
+         "    #((WORDS * R + 4) * TCLK);\n")
+    code, figures, out = run(tmp_path, proj)
+    assert code != 0
+    assert not set(FIGURES) & set(figures)
+    assert "2 releases judged, 4 expected" in out
+
+
+def test_valid_one_word_late_is_missing(tmp_path):
+    # valid with word 4 instead of word 3: high only after the reset test's sample at word 3
+    code, figures, out = run(tmp_path, copy_project(tmp_path, "tests/cases/decim_valid_word4.patch"))
+    assert code != 0
+    assert "valid not high at word 3 after 4 of 4 releases" in out
+
+
+def test_full_scale_case_reaches_the_top_bits(tmp_path):
+    code, _, out = run(tmp_path)
+    assert code == 0, out
+    log = (tmp_path / "run" / "tb_decim.log").read_text()
+    for k in (3, 4, 5, 6):                                 # R^2 = 2^18: the word's top bit
+        assert f"word ones {k} 262144 ref 262144 valid 1 locked 1 " in log
+    line = next(ln for ln in log.splitlines() if ln.startswith("case ones "))
+    top = int(line.split("int2[18] set at ")[1].split()[0])
+    assert 0 < top < 3074 and line.endswith("failures 0")
+
+
+def test_integrator_narrowed_by_a_bit_fails_the_full_scale_case(tmp_path):
+    # the second integrator wraps at 2^18: its top bit never set, full-scale words wrong
+    code, figures, out = run(tmp_path, copy_project(tmp_path, "tests/cases/decim_int2_short.patch"))
+    assert code == 0, out
+    assert figures["failures"] > 0
+    log = (tmp_path / "run" / "tb_decim.log").read_text()
+    line = next(ln for ln in log.splitlines() if ln.startswith("case ones "))
+    assert "int2[18] set at 0 of " in line and not line.endswith("failures 0")
 
 
 def test_reference_one_edge_late_fails(tmp_path):

@@ -1,7 +1,6 @@
-"""Tests of the loop model's parameters and runs (bench/loop_model.py, model/cdc_loop.sv)."""
+"""Tests of the loop model's parameters and runs (model/loop_model.py, model/cdc_loop.sv)."""
 
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,12 +9,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "bench"))
+sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model")]
 import loop_model as lm  # noqa: E402
+import measure as m  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None,
-                                  reason="iverilog is missing (CI installs it; a run fails)")
 
 
 # ---- period fit ----
@@ -54,16 +52,16 @@ def test_fit_periods_refuses_what_gives_no_line(t_sco, d0, d1):
 def test_high_share_of_a_known_square_wave():
     rises = np.arange(6) * 2.0e-6
     falls = rises + 0.6e-6
-    assert lm.high_share(rises, falls) == pytest.approx(0.3)
+    assert m.high_share(rises, falls) == pytest.approx(0.3)
     # the edges swapped give the complement, not the same share
-    assert lm.high_share(falls[:-1], rises[1:]) == pytest.approx(0.7)
+    assert m.high_share(falls[:-1], rises[1:]) == pytest.approx(0.7)
 
 
 def test_high_share_refuses_a_cycle_without_its_falling_edge():
     with pytest.raises(MeasureError):
-        lm.high_share([0.0, 1.0, 2.0], [0.5])
+        m.high_share([0.0, 1.0, 2.0], [0.5])
     with pytest.raises(MeasureError):
-        lm.high_share([0.0], [0.5])
+        m.high_share([0.0], [0.5])
 
 
 def test_start_state_takes_the_next_falling_edge():
@@ -98,7 +96,6 @@ def reference_loop(t0, k, cb, cr, duty, cs, phase0, code0, n):
     return codes
 
 
-@needs_icarus
 def test_window_from_two_start_phases_matches_the_reference_loop(tmp_path):
     p = dict(T0=1.1e-6, K=0.8e6, CB=1.0e-12, CR=1.2e-12, DUTY=0.45)
     cs = 1.3e-12
@@ -115,7 +112,6 @@ def test_window_from_two_start_phases_matches_the_reference_loop(tmp_path):
     assert long / 2000 == pytest.approx((cs - p["CB"]) / p["CR"], abs=2 / 2000)
 
 
-@needs_icarus
 def test_window_takes_numpy_parameters_and_refuses_bad_ones(tmp_path):
     p = dict(T0=np.float64(1.1e-6), K=np.float64(0.8e6), CB=1.0e-12, CR=1.2e-12, DUTY=0.45)
     a = lm.run_window(tmp_path / "np", p, 1.3, 0.25e-6, 0, 128)
@@ -230,7 +226,6 @@ def band_mean(f, s, fc):
     return float(np.mean(s[band]))
 
 
-@needs_icarus
 def test_own_flicker_has_its_one_over_f_spectrum(tmp_path):
     t = 2e-6
     y = ring_noise_series(tmp_path, T=t, B_OWN=1e-9, F_MIN=1.0, N=2 ** 16)
@@ -239,7 +234,6 @@ def test_own_flicker_has_its_one_over_f_spectrum(tmp_path):
         assert band_mean(f, s * f, fc) == pytest.approx(1e-9, rel=0.3)
 
 
-@needs_icarus
 def test_white_jitter_and_common_floor_have_their_levels(tmp_path):
     t = 2e-6
     y = ring_noise_series(tmp_path, T=t, SIG_W=2e-9, N=2 ** 14)
@@ -250,7 +244,6 @@ def test_white_jitter_and_common_floor_have_their_levels(tmp_path):
     assert band_mean(f, s, 1e5) < 0.1e-12                               # well above it: rolled off
 
 
-@needs_icarus
 def test_noise_realisation_stays_when_the_periods_move_a_little(tmp_path):
     # each term and pole draws from its own stream, so a period 0.03 % longer steps the poles at
     # slightly other times but keeps every term's draws: the two series stay nearly one

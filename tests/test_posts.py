@@ -73,7 +73,7 @@ def test_start_times_take_the_latest_part():
     # reference within 10% after tau ln 10 = 11.5 us; rings start at 20 us and need three
     # full cycles after their first full-swing rise
     t, i_ref, ring = ramp_and_rings(20e-6)
-    times, late, final = startup_post.start_times(t, i_ref, {"sco": ring, "dco": ring}, 0.9)
+    times, late, final = m.start_times(t, i_ref, {"sco": ring, "dco": ring}, 0.9)
     assert late == []
     assert times["reference"] == pytest.approx(11.51e-6, abs=0.05e-6)
     first_rise = 20e-6 + 2.5e-6 * np.arccos(1 - 2 * 0.9) / (2 * np.pi)   # through 90% of VDDA
@@ -82,9 +82,9 @@ def test_start_times_take_the_latest_part():
 
 def test_start_times_report_a_ring_that_never_ran_and_a_dead_reference():
     t, i_ref, ring = ramp_and_rings(200e-6)          # the ring never starts in the run
-    times, late, _ = startup_post.start_times(t, i_ref, {"sco": ring, "dco": ring}, 0.9)
+    times, late, _ = m.start_times(t, i_ref, {"sco": ring, "dco": ring}, 0.9)
     assert late == ["sco", "dco"]
-    times, late, _ = startup_post.start_times(t, i_ref * 0.01, {"sco": ring}, 0.9)   # 3 nA leak
+    times, late, _ = m.start_times(t, i_ref * 0.01, {"sco": ring}, 0.9)   # 3 nA leak
     assert "reference" in late
 
 

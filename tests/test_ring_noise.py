@@ -1,4 +1,4 @@
-"""Tests of bench/ring_noise.py: the stage-size reader, the fits, the gate-line conversions, the
+"""Tests of bench/noise.py and the ring_noise bench: the stage-size reader, the fits, the gate-line conversions, the
 stage weights' edge pairing, and its refusals of missing or garbled inputs."""
 
 import os
@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
 
 import measure as m  # noqa: E402
-import ring_noise as rn  # noqa: E402
+import noise as rn  # noqa: E402
 
 GRID = 10 ** np.linspace(-1, 7, 81)      # the bench's grid: 0.1 Hz to 10 MHz, 10 a decade
 

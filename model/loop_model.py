@@ -1,28 +1,21 @@
-"""The loop model's parameters from block simulations, and runs of the model in Icarus.
+# ==============================================================================================
+# loop_model.py: the loop model's parameters and runs
+# ==============================================================================================
+"""The parameters of model/cdc_loop.sv from block simulations, and its runs in Icarus.
 
-model/cdc_loop.sv is the model; this module gives it its parameters and runs it:
-- `fit_periods`: T = T0 + K*C through the SCO's open-loop periods at the sensor values (least
-  squares), and the DCO's two loads CB and CR in the sensor's farads from its two periods;
-- `high_share`: the share of the SCO's period with its output high (the model's DUTY);
-- `start_state`: the phase and code of a transistor run at the first edge of its window (R2-9);
-- `run_window`: the model, noiseless, from a given phase and code over n DCO periods: ones;
-- `run_words`: the model with the sinc2 RTL over a list of sensor values: one word each;
-- `noise_params`: the model's noise terms from the ring's per-stage .noise figures;
-- `enob`: ENOB from words against the noiseless transfer.
-Any input that can't give a figure raises measure.MeasureError.  Tests: tests/test_loop_model.py.
+Any input that can't give a figure raises measure.MeasureError.
 """
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from measure import MeasureError  # noqa: E402
+import runner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "cdc_loop.sv"
@@ -55,21 +48,6 @@ def fit_periods(t_sco, t_dco0, t_dco1):
     return dict(T0=float(t0), K=float(k), CB=float(cb), CR=float(cr), resid=resid)
 
 
-def high_share(rises, falls):
-    """Mean share of the period during which a square wave is high, over its whole cycles."""
-    rises = np.asarray(rises, dtype=float)
-    falls = np.asarray(falls, dtype=float)
-    if len(rises) < 2:
-        raise MeasureError("high_share: two or more rising edges are needed")
-    shares = []
-    for r0, r1 in zip(rises[:-1], rises[1:]):
-        f = falls[(falls > r0) & (falls < r1)]
-        if len(f) != 1:
-            raise MeasureError("high_share: each cycle must hold one falling edge")
-        shares.append((f[0] - r0) / (r1 - r0))
-    return float(np.mean(shares))
-
-
 def start_state(dco_rises, sco_falls, code_first):
     """Phase (s) and code at the first DCO rising edge of a window (R2-9).
 
@@ -88,30 +66,11 @@ def start_state(dco_rises, sco_falls, code_first):
     return float(later[0] - dco_rises[0]), int(code_first)
 
 
-def _iverilog(folder, name, sources, params):
-    """Compile and run one Icarus bench in folder; return its standard output."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    top = Path(sources[0]).stem
-    cmd = ["iverilog", "-g2012", "-o", f"{name}.vvp"]
-    for k, v in params.items():
-        if isinstance(v, (bool, np.bool_)) or not isinstance(v, (int, float, np.integer, np.floating)):
-            raise MeasureError(f"the model's parameter {k} = {v!r} is not a number")
-        text = str(int(v)) if isinstance(v, (int, np.integer)) else f"{float(v):.17g}"
-        if not np.isfinite(float(v)):
-            raise MeasureError(f"the model's parameter {k} = {v!r} is not finite")
-        cmd.append(f"-P{top}.{k}={text}")
-    cmd += [str(s) for s in sources]
-    comp = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
-    # iverilog exits 0 on a parameter value it cannot read, with only a message
-    if comp.returncode != 0 or re.search(r"(?i)error|warning", comp.stdout + comp.stderr):
-        raise MeasureError(f"iverilog failed in {folder}: {(comp.stdout + comp.stderr).strip()[:400]}")
-    run = subprocess.run(["vvp", "-n", f"{name}.vvp"], cwd=folder,
-                         capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasureError(f"vvp failed in {folder}: {run.stderr.strip()[:400]}")
-    return run.stdout
+def _icarus(folder, name, sources, params):
+    try:
+        return runner.run_icarus(folder, name, sources, params)
+    except runner.RunError as problem:
+        raise MeasureError(str(problem)) from None
 
 
 def _figure(text, name):
@@ -143,7 +102,7 @@ def run_window(folder, params, cs_pf, phase0, code0, n):
     """Ones of the noiseless model over n DCO periods from a given phase and code."""
     p = dict(params)
     p.update(PHASE0=float(phase0), CODE0=int(code0), CS=cs_pf * 1e-12, N=int(n))
-    out = _iverilog(folder, "window", [TB_WINDOW, MODEL], p)
+    out = _icarus(folder, "window", [TB_WINDOW, MODEL], p)
     ones = _figure(out, "ones")
     periods = _figure(out, "periods")
     if periods != n:
@@ -157,7 +116,7 @@ def run_words(folder, params, cs_pf, seed, f_min, name="words"):
     p.update(NCS=len(cs_pf), SEED=int(seed), F_MIN=float(f_min))
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "cs_pf.txt").write_text("".join(f"{c:.9g}\n" for c in cs_pf))
-    out = _iverilog(folder, name, [TB_WORDS, MODEL, SINC2], p)
+    out = _icarus(folder, name, [TB_WORDS, MODEL, SINC2], p)
     words = {}
     for line in out.splitlines():
         m = re.fullmatch(r"word (\d+) (\d+)", line.strip())
@@ -207,7 +166,7 @@ def noise_params(own, common, period):
     starving path's own relative current noise floor (1/Hz), own_flicker = its 1/f coefficient
     (S = own_flicker / f).  common: dict(white, flicker, pole) is the ring's common relative
     frequency noise S_y = (white + flicker / f) / (1 + (f / pole)^2) from its legs and bias
-    output (both gate lines with their correlation: bench/ring_noise.py).
+    output (both gate lines with their correlation: bench/noise.py).
 
     A relative current error e on stage k, side s moves the period by weight * T * e, so
       SIG_W^2 = sum over k, s of (weight * T) * own_white / 2   (white noise over each ramp)
@@ -244,16 +203,10 @@ def noise_params(own, common, period):
 
 
 def ring_figures(res):
-    """noise_params' inputs from bench/ring_noise.characterise's result."""
+    """noise_params' inputs from bench/noise.py characterise's result."""
     own = {}
     for k, sides in res["own_fit"].items():
         for side, (a, b, _resid) in sides.items():
             own[(k, side)] = dict(weight=res["weights"][k][side], own_white=a, own_flicker=b)
     a, b, fp = res["common_ring_fit"][:3]
     return own, dict(white=a, flicker=b, pole=fp)
-
-
-def threads():
-    """This process's children's CPU time so far (s): the Icarus runs' thread time."""
-    r = os.times()
-    return r.children_user + r.children_system

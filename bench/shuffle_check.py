@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# ==============================================================================================
+# shuffle_check.py: pair_match on reordered copies of the extracted pair
+# ==============================================================================================
+"""R3-1, outside CI (make shuffle-check).
+
+    python3 bench/shuffle_check.py SEED [SEED ...]     pair_match at tt on each shuffled copy
+    python3 bench/shuffle_check.py --find FIRST LAST   the first seed whose copy voids a sample
+
+Each copy is build/layout/osc_pair_extracted.spice with its capacitors in the order of a seeded
+shuffle (layout/canonical.py --shuffle), the order that Magic varies from run to run.  Every
+copy runs the osc_pair configuration's pair_match bench at tt (30 seeded samples), against the
+canonical order's run; a sample's figures are the lines `name = value` of its post.log, compared
+as printed.  Prints one line a copy: samples voided, samples whose figures differ, and the
+pair's sigma and mean; exits 1 if any copy voids a sample or differs.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CANONICAL = ROOT / "build" / "layout" / "osc_pair_extracted.spice"
+OUT = ROOT / "build" / "shuffle"
+SAMPLES = 30
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$", re.M)
+VOIDED = re.compile(r"(?im)timestep too small|too many iterations|simulation\(s\) aborted")
+
+
+class CheckError(Exception):
+    """A run whose records can't be read."""
+
+
+def sample_figures(folder):
+    """{sample number: ({figure: printed text} or None if voided)} of one pair_match run."""
+    runs = sorted((folder / "spec" / "pair_match").glob("tt_sample_*"))
+    if len(runs) != SAMPLES:
+        raise CheckError(f"{folder}: {len(runs)} sample folders, {SAMPLES} expected")
+    out = {}
+    for run in runs:
+        n = int(run.name.rsplit("_", 1)[1])
+        log = run / "run.log"
+        post = run / "post.log"
+        if not log.is_file():
+            raise CheckError(f"{run}: no run.log")
+        if VOIDED.search(log.read_text(errors="replace")) or not post.is_file():
+            out[n] = None
+            continue
+        figures = dict(FIGURE.findall(post.read_text()))
+        if "mismatch_pct" not in figures:
+            out[n] = None
+            continue
+        out[n] = figures
+    return out
+
+
+def row_figures(folder):
+    """(sigma, mean) of the run's pair_mismatch rows, or None where the run left none."""
+    values = folder / "spec" / "values.csv"
+    if not values.is_file():
+        return None
+    rows = dict(re.findall(r"^(pair_mismatch\w*),\"[^\"]*\",(\S+?),", values.read_text(), re.M))
+    return rows.get("pair_mismatch"), rows.get("pair_mismatch_mean")
+
+
+def run(tag, netlist):
+    folder = OUT / tag
+    cmd = ["signoff", "sim", "signoff/osc_pair.toml", "pair_match", "--corner", "tt",
+           "-D", f"extracted={netlist}", "--out", str(folder.relative_to(ROOT))]
+    with open(OUT / f"{tag}.log", "w") as log:
+        subprocess.run(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    return sample_figures(folder)
+
+
+def shuffled(seed):
+    path = OUT / f"osc_pair_shuffle{seed}.spice"
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "canonical.py"), str(CANONICAL),
+                           str(path), "--shuffle", str(seed)])
+    if done.returncode != 0:
+        raise CheckError(f"canonical.py --shuffle {seed} failed")
+    return path.relative_to(ROOT)
+
+
+def compare(ref, got):
+    """(voided samples, samples whose printed figures differ from ref's)."""
+    voided = sorted(n for n, f in got.items() if f is None)
+    differ = sorted(n for n, f in got.items() if f is not None and ref.get(n) is not None and f != ref[n])
+    return voided, differ
+
+
+def main(argv):
+    if not CANONICAL.is_file():
+        print(f"shuffle_check: no {CANONICAL} (make layout)", file=sys.stderr)
+        return 1
+    OUT.mkdir(parents=True, exist_ok=True)
+    try:
+        if argv[:1] == ["--find"]:
+            first, last = int(argv[1]), int(argv[2])
+            for seed in range(first, last + 1):
+                voided, _ = compare({}, run(f"s{seed}", shuffled(seed)))
+                print(f"shuffle {seed}: voided samples {voided or '-'}", flush=True)
+                if voided:
+                    return 0
+            print(f"shuffle_check: no seed in {first}..{last} voids a sample")
+            return 1
+        seeds = [int(s) for s in argv]
+        if not seeds:
+            raise CheckError("give the shuffle seeds")
+        ref = run("canonical", CANONICAL.relative_to(ROOT))
+        bad = 0
+        v_ref, _ = compare(ref, ref)
+        print(f"canonical: voided {v_ref or '-'}; sigma, mean = {row_figures(OUT / 'canonical')}")
+        bad += len(v_ref)
+        for seed in seeds:
+            got = run(f"s{seed}", shuffled(seed))
+            voided, differ = compare(ref, got)
+            bad += len(voided) + len(differ)
+            print(f"shuffle {seed}: voided {voided or '-'}; differ {differ or '-'}; "
+                  f"sigma, mean = {row_figures(OUT / f's{seed}')}", flush=True)
+    except (CheckError, ValueError, IndexError) as problem:
+        print(f"shuffle_check: {problem}", file=sys.stderr)
+        return 1
+    print(f"shuffle_check: {'every copy gives the canonical figures' if not bad else f'{bad} samples voided or different'}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
