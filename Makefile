@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 4
 CROSSINGS := ss_hot_hi ff_cold_hi ff_hot_lo ss_cold_bcs ff_hot_wcs sf_tt fs_tt
 
-.PHONY: all setup test pytest signoff main model ring-noise decim flow flow-png open-sensor detuned-lock contributors crossings lock layout layout-osc_pair layout-pd clean
+.PHONY: all setup test pytest signoff main model ring-noise decim flow flow-png open-sensor detuned-lock contributors crossings shuffle-check lock layout layout-osc_pair layout-pd clean
 
 ## the analog blocks are SPICE sources; the drawn ones' GDS is built from their scripts
 all: layout
@@ -21,10 +21,17 @@ test: pytest signoff
 pytest: setup
 	$(PY) -m pytest -q tests
 
-## every configuration runs, one after another; the target fails at the end if any failed
+## every configuration runs: the converter's in front, the drawn blocks' beside it at a lower
+## priority (they take the cores it leaves idle first); the target fails at the end if any failed
+BESIDE := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: setup layout
-	@failed=""; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || failed="$$failed $$c"; done; \
-	  if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
+	@mkdir -p build; rm -f build/signoff-*.out build/signoff-*.rc; failed=""; \
+	for c in $(BESIDE); do n=$$(basename $$c .toml); \
+	  ( nice -n 5 $(SIGNOFF) run $$c > build/signoff-$$n.out 2>&1; echo $$? > build/signoff-$$n.rc ) & done; \
+	echo "== signoff run $(CONFIG)"; $(SIGNOFF) run $(CONFIG) || failed="$$failed $(CONFIG)"; wait; \
+	for c in $(BESIDE); do n=$$(basename $$c .toml); echo "== signoff run $$c (beside, nice 5)"; \
+	  cat build/signoff-$$n.out; [ "$$(cat build/signoff-$$n.rc 2>/dev/null)" = 0 ] || failed="$$failed $$c"; done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 ## the main job: the whole circuit converting at the typical corner (1.0, 1.25, 1.5 pF)
 main: setup layout
@@ -107,6 +114,12 @@ crossings: setup layout
 	@for c in tt slow_cold fast_hot; do $(SIGNOFF) sim $(CONFIG) startup_order --corner $$c \
 	  --out build/crossings/startup_order-$$c > build/crossings/startup_order-$$c.log 2>&1 || exit 1; done
 	$(PY) bench/crossings_report.py build/crossings
+
+## R3-1, outside CI: pair_match at tt on the canonical extracted pair and on six copies whose
+## capacitors are in seeded shuffled orders (the order Magic varies); every sample's figures must
+## agree (bench/shuffle_check.py).  About 25 min on 8 cores.
+shuffle-check: setup layout
+	$(PY) bench/shuffle_check.py 1 2 3 4 5 6
 
 ## copy the locked limits from the shared lock (never edited here; CI does not run this)
 lock:

@@ -6,10 +6,8 @@ $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the cells), runs the
 $SIGNOFF_DIR, one folder and one ngspice thread a run, and prints its figures as
 `name = number`.
 
-The open-loop runs go one after another; the closed-loop runs side by side while the machine
-has a core free (runner.side_by_side), so that CI's critical path is one closed-loop run, not
-three, without oversubscribing the cores (with 10-14 runs on 8 cores a run took 1.7x the thread
-time it takes with 8 or fewer: failure log).
+The open-loop runs go one after another, the three closed-loop runs side by side
+(runner.side_by_side): they are CI's critical path, one closed-loop run instead of three.
 
 1. Open loop (five runs): cdc_core with CODE driven from a source through 10 kohm and one ring
    running while the other is held (its stage-1 node tied to VDDA): the SCO alone at 1.0, 1.25
@@ -135,8 +133,8 @@ def main(argv):
         t_dco = t_sco_open[cs] if locked else t_dco1
         t_stop = (SETTLE + WINDOW + MARGIN + 1) * t_dco * 1.02
         closed.append((out / f"closed_{tag(cs)}", decks.closed_loop(cs_pf=cs, t_stop=t_stop, **common)))
-    # side by side while cores are free (R3-11): each run is its own, so the order and the
-    # overlap move no figure
+    # side by side (R3-11): they are CI's critical path; each run is its own, so the overlap
+    # moves no figure
     times = runner.side_by_side([(runner.run_ngspice, folder, deck) for folder, deck in closed])
     for cs, (folder, _), (wall, thread) in zip(cs_list, closed, times):
         thread_total += thread

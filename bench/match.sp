@@ -32,9 +32,9 @@ XDIG vddd 0 bs clk sco digital_load
 set wall0 = `date +%s`
 save time v(vdda) v(xdut.sco_a) v(xdut.clk_a)
 * the record: measure.OPEN_EDGES rising edges of each ring (the first left out, six cycles,
-* one more); its first length from the longest period seen at tt (2.8 us; efficiency only)
+* one more); its first length from the period at tt plus two sigma (2.6 us; efficiency only)
 let need = 1 + 6 + 1
-let tstop = 1u + (need - 0.5) * 2.8u
+let tstop = 1u + (need - 0.5) * 2.6u
 let tlimit = 400u
 set rings = ( v(xdut.sco_a) v(xdut.clk_a) )
 .include record.ctl

@@ -41,9 +41,9 @@ XWCA clk_a 0 cparasitic c=15f
 set wall0 = `date +%s`
 save time v(vdda) v(sco_a) v(clk_a)
 * the record: measure.OPEN_EDGES rising edges of each ring (the first left out, six cycles,
-* one more); its first length from the longest period seen at tt (2.7 us; efficiency only)
+* one more); its first length from the period at tt plus two sigma (2.5 us; efficiency only)
 let need = 1 + 6 + 1
-let tstop = 1u + (need - 0.5) * 2.7u
+let tstop = 1u + (need - 0.5) * 2.5u
 let tlimit = 400u
 set rings = ( v(sco_a) v(clk_a) )
 .include bench/record.ctl

@@ -2,13 +2,15 @@
 *
 * cdc_core with the loop open (CODE from a source through 10 kohm, the phase detector's own
 * output on its wire and shifter), the sensor bench model on SENS, the decimator's input pins
-* as the 1.2 V load.  For each supply, three runs: sensor 1.0 pF with code 0, 1.25 and 1.5 pF
-* with code 1.  Each starts from a defined state, both rings alike (start_open.sp: .ic, bias
-* solved by the operating point).  Record length in cycles, not seconds (R2-7): one transient
-* until both rings have made measure.OPEN_EDGES rising edges (record.ctl); the post script
-* leaves out the first and averages six whole cycles (measure.open_period).
-* periods_post.py prints supply_shift_pct, the largest shift of the implied mean
-* (T_sco - T_dco0)/(T_dco1 - T_dco0) from 0.8 to 1.0 V at 1.0, 1.25 and 1.5 pF.
+* as the 1.2 V load.  One ring runs while the other is held (its stage-1 node tied to VDDA
+* through 10 kohm), as in the cdc bench's open-loop runs, so that each period is the ring's own,
+* with no pull from the other ring.  For each supply, five records: the SCO alone at 1.0, 1.25
+* and 1.5 pF, the DCO alone at code 0 and code 1.  Each starts from a defined state
+* (start_open.sp: .ic, bias solved by the operating point).  Record length in cycles, not
+* seconds (R2-7): one transient until the running ring has made measure.OPEN_EDGES rising
+* edges (record.ctl); the post script leaves out the first and averages six whole cycles
+* (measure.open_period).  periods_post.py prints supply_shift_pct, the largest shift of the
+* implied mean (T_sco - T_dco0)/(T_dco1 - T_dco0) from 0.8 to 1.0 V at 1.0, 1.25 and 1.5 pF.
 .include ../spice/bias.sp
 .include ../spice/osc_pair.sp
 .include ../spice/pd.sp
@@ -17,7 +19,7 @@
 .include sensor.sp
 .include digital_load.sp
 
-.param vs={vdd} cs=1.0 code=0
+.param vs={vdd} cs=1.0 code=0 hs=0 hd=1
 VDDA vdda 0 {vs}
 VDDD vddd 0 {vddd}
 VCODE vcode 0 {code*vs}
@@ -25,34 +27,49 @@ RCODE vcode code 10k
 XDUT vdda vdda vdda vdda vddd 0 sens bs clk sco q code cdc_core
 XSEN sens vdda 0 sensor cs={cs*1p}
 XDIG vddd 0 bs clk sco digital_load
+* the held ring: 10 kohm to VDDA on its stage-1 node, 1e15 ohm (none) on the running one's
+RHOLDS sens vdda {hs*10k + (1 - hs)*1e15}
+RHOLDD xdut.xosc.load vdda {hd*10k + (1 - hd)*1e15}
 .include start_open.sp
 
 .control
 set wall0 = `date +%s`
 set wr_singlescale
 set wr_vecnames
-compose csv values 1.0 1.25 1.5
-compose codev values 0 1 1
+* the records of one supply: the running ring (0 the SCO, 1 the DCO), sensor pF, code
+compose ringv values 0 0 0 1 1
+compose csv values 1.0 1.25 1.5 1.25 1.25
+compose codev values 0 0 0 0 1
 * each record's first length, efficiency only (a short one costs a rerun): at 0.8 V the previous
-* record's longest period times grow (the first from the typical 2.6 us), at 1.0 V the same
-* record's at 0.8 V times 1.4 (the period grows about as the supply)
-compose grow values 1.0 1.5 1.1
-compose tl08 values 0 0 0
-let tlong = 2.6u
-* rising edges each ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
+* record's period times grow (the first from the typical 2.4 us), at 1.0 V the same record's at
+* 0.8 V times 1.4 (the period grows about as the supply)
+compose grow values 1.0 1.15 1.1 0.85 1.5
+compose tl08 values 0 0 0 0 0
+let tlong = 2.4u
+* rising edges the running ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
 let need = 1 + 6 + 1
 let tlimit = 400u
-set rings = ( v(xdut.sco_a) v(xdut.clk_a) )
 foreach v 0.8 1.0
   let k = 0
-  while k < 3
+  while k < 5
+    let r = ringv[k]
     let c = csv[k]
     let d = codev[k]
     alterparam vs=$v
     alterparam cs=$&c
     alterparam code=$&d
+    alterparam hs=$&r
+    let h = 1 - r
+    alterparam hd=$&h
     reset
     save time v(vdda) v(xdut.sco_a) v(xdut.clk_a)
+    if r = 0
+      set rings = ( v(xdut.sco_a) )
+      set fn = "per_v{$v}_sco_cs{$&c}.txt"
+    else
+      set rings = ( v(xdut.clk_a) )
+      set fn = "per_v{$v}_dco_code{$&d}.txt"
+    end
     if $v = 0.8
       let tstop = 1u + (need - 0.5) * tlong * grow[k]
     else
@@ -60,10 +77,8 @@ foreach v 0.8 1.0
     end
     .include record.ctl
     rusage time
-    set fn = "per_v{$v}_cs{$&c}_code{$&d}.txt"
     wrdata $fn v(xdut.sco_a) v(xdut.clk_a)
-    * the longest period of this record: its last edges' spacing, either ring
-    let tlong = 0
+    * this record's period: the running ring's last edges' spacing
     foreach ring $rings
       let xr = $ring gt vh
       let n = length(xr)
@@ -71,10 +86,7 @@ foreach v 0.8 1.0
       let tt = time[1,n-1]
       let te = tt * up
       let tlast = vecmax(te)
-      let tprev = vecmax(te * (te lt tlast))
-      if tlast - tprev gt tlong
-        let tlong = tlast - tprev
-      end
+      let tlong = tlast - vecmax(te * (te lt tlast))
     end
     if $v = 0.8
       let tl08[k] = tlong

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Post script of the periods deck: open-loop periods and the supply shift of the implied mean.
 
-Reads the deck's waveforms per_v{supply}_cs{pF}_code{0|1}.txt from $SIGNOFF_DIR.  Each
-ring's period is measure.open_period's (the open-loop record's cycles); the DCO's period at a
-code is the mean over the runs at that code.  Prints each period, the implied means
+Reads the deck's records from $SIGNOFF_DIR: per_v{supply}_sco_cs{pF}.txt (the SCO running
+alone) and per_v{supply}_dco_code{0|1}.txt (the DCO alone).  Each ring's period is
+measure.open_period's (the record's cycles).  Prints each period, the implied means
 (T_sco - T_dco0)/(T_dco1 - T_dco0) and supply_shift_pct, their largest move from 0.8 to 1.0 V.
 """
 
@@ -17,7 +17,8 @@ import measure as m  # noqa: E402
 
 SUPPLIES = (0.8, 1.0)
 LOADS = (1.0, 1.25, 1.5)
-NAME = re.compile(r"per_v([0-9.]+)_cs([0-9.]+)_code([01])\.txt$")
+NAME = re.compile(r"per_v([0-9.]+)_(?:sco_cs([0-9.]+)|dco_code([01]))\.txt$")
+NODE = {"sco": "v(xdut.sco_a)", "dco": "v(xdut.clk_a)"}
 
 
 def ring_period(t, v, vdd):
@@ -25,26 +26,26 @@ def ring_period(t, v, vdd):
 
 
 def periods(folder):
-    """{supply: {'sco': {pF: T}, 'dco': {code: T}}} from the waveform files in folder."""
+    """{supply: {'sco': {pF: T}, 'dco': {code: T}}} from the records in folder."""
     found = {}
     for path in sorted(Path(folder).glob("per_*.txt")):
         hit = NAME.search(path.name)
         if not hit:
-            raise m.MeasureError(f"{path.name}: not a periods waveform name")
-        vs, cs, code = float(hit[1]), float(hit[2]), int(hit[3])
+            raise m.MeasureError(f"{path.name}: not a periods record name")
+        vs = float(hit[1])
+        ring, key = ("sco", float(hit[2])) if hit[2] else ("dco", int(hit[3]))
         w = m.read_wrdata(path)
-        t_sco = ring_period(w["time"], w["v(xdut.sco_a)"], vs)
-        t_dco = ring_period(w["time"], w["v(xdut.clk_a)"], vs)
-        entry = found.setdefault(vs, {"sco": {}, "dco": {0: [], 1: []}})
-        entry["sco"][cs] = t_sco
-        entry["dco"][code].append(t_dco)
+        if NODE[ring] not in w:
+            raise m.MeasureError(f"{path.name}: no vector {NODE[ring]}")
+        entry = found.setdefault(vs, {"sco": {}, "dco": {}})
+        entry[ring][key] = ring_period(w["time"], w[NODE[ring]], vs)
     for vs in SUPPLIES:
         if vs not in found:
-            raise m.MeasureError(f"no run at {vs} V")
-        missing = [cs for cs in LOADS if cs not in found[vs]["sco"]]
-        if missing or not found[vs]["dco"][0] or not found[vs]["dco"][1]:
-            raise m.MeasureError(f"at {vs} V a load or a code is missing ({missing})")
-        found[vs]["dco"] = {c: sum(v) / len(v) for c, v in found[vs]["dco"].items()}
+            raise m.MeasureError(f"no record at {vs} V")
+        missing = [f"{cs} pF" for cs in LOADS if cs not in found[vs]["sco"]]
+        missing += [f"code {c}" for c in (0, 1) if c not in found[vs]["dco"]]
+        if missing:
+            raise m.MeasureError(f"at {vs} V no record of {', '.join(missing)}")
     return found
 
 

@@ -11,8 +11,10 @@ Each copy is build/layout/osc_pair_extracted.spice with its capacitors in the or
 shuffle (layout/canonical.py --shuffle), the order that Magic varies from run to run.  Every
 copy runs the osc_pair configuration's pair_match bench at tt (30 seeded samples), against the
 canonical order's run; a sample's figures are the lines `name = value` of its post.log, compared
-as printed.  Prints one line a copy: samples voided, samples whose figures differ, and the
-pair's sigma and mean; exits 1 if any copy voids a sample or differs.
+as printed.  Prints one line a copy: samples voided, samples printed otherwise, each figure's
+largest difference in units of its last printed digit, and the pair's sigma and mean; exits 1
+if a sample is voided or a figure moves by more than one unit (a value near a rounding boundary
+can print one unit apart on rounding noise alone).
 """
 
 import re
@@ -82,11 +84,30 @@ def shuffled(seed):
     return path.relative_to(ROOT)
 
 
+def unit(text):
+    """One unit of the last printed digit of a figure as printed ("2.16021" -> 1e-5)."""
+    mantissa = text.lower().split("e")[0]
+    decimals = len(mantissa.split(".")[1]) if "." in mantissa else 0
+    exponent = int(text.lower().split("e")[1]) if "e" in text.lower() else 0
+    return 10.0 ** (exponent - decimals)
+
+
 def compare(ref, got):
-    """(voided samples, samples whose printed figures differ from ref's)."""
+    """(voided samples, {figure: largest difference from ref's, in units of its last printed
+    digit}, samples whose printed figures differ at all)."""
     voided = sorted(n for n, f in got.items() if f is None)
-    differ = sorted(n for n, f in got.items() if f is not None and ref.get(n) is not None and f != ref[n])
-    return voided, differ
+    worst, differ = {}, []
+    for n, figs in got.items():
+        if figs is None or ref.get(n) is None:
+            continue
+        if figs != ref[n]:
+            differ.append(n)
+        for name, text in figs.items():
+            if name not in ref[n]:
+                raise CheckError(f"sample {n}: {name} is not in the canonical run")
+            d = abs(float(text) - float(ref[n][name])) / unit(ref[n][name])
+            worst[name] = max(worst.get(name, 0.0), round(d, 6))
+    return voided, worst, sorted(differ)
 
 
 def main(argv):
@@ -98,7 +119,7 @@ def main(argv):
         if argv[:1] == ["--find"]:
             first, last = int(argv[1]), int(argv[2])
             for seed in range(first, last + 1):
-                voided, _ = compare({}, run(f"s{seed}", shuffled(seed)))
+                voided, _, _ = compare({}, run(f"s{seed}", shuffled(seed)))
                 print(f"shuffle {seed}: voided samples {voided or '-'}", flush=True)
                 if voided:
                     return 0
@@ -108,21 +129,27 @@ def main(argv):
         if not seeds:
             raise CheckError("give the shuffle seeds")
         ref = run("canonical", CANONICAL.relative_to(ROOT))
-        bad = 0
-        v_ref, _ = compare(ref, ref)
+        v_ref, _, _ = compare(ref, ref)
         print(f"canonical: voided {v_ref or '-'}; sigma, mean = {row_figures(OUT / 'canonical')}")
-        bad += len(v_ref)
+        voided_all, beyond = list(v_ref), 0
         for seed in seeds:
             got = run(f"s{seed}", shuffled(seed))
-            voided, differ = compare(ref, got)
-            bad += len(voided) + len(differ)
-            print(f"shuffle {seed}: voided {voided or '-'}; differ {differ or '-'}; "
+            voided, worst, differ = compare(ref, got)
+            voided_all += voided
+            beyond += sum(1 for d in worst.values() if d > 1)
+            print(f"shuffle {seed}: voided {voided or '-'}; samples printed otherwise {differ or '-'}; "
+                  f"largest difference in last-digit units "
+                  f"{', '.join(f'{k} {v:g}' for k, v in sorted(worst.items()))}; "
                   f"sigma, mean = {row_figures(OUT / f's{seed}')}", flush=True)
     except (CheckError, ValueError, IndexError) as problem:
         print(f"shuffle_check: {problem}", file=sys.stderr)
         return 1
-    print(f"shuffle_check: {'every copy gives the canonical figures' if not bad else f'{bad} samples voided or different'}")
-    return 1 if bad else 0
+    if voided_all or beyond:
+        print(f"shuffle_check: {len(voided_all)} samples voided, {beyond} figures more than one "
+              f"last-digit unit from the canonical order's")
+        return 1
+    print("shuffle_check: no sample voided; every figure within one unit of its last printed digit")
+    return 0
 
 
 if __name__ == "__main__":

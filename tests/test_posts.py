@@ -19,21 +19,20 @@ from make_period_cases import PERIODS  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "periods"
 
 
-def test_periods_reads_each_run_and_averages_the_dco_per_code():
+def test_periods_reads_each_record_of_its_own_ring():
     p = periods_post.periods(CASES)
     assert p[0.8]["sco"][1.25] == pytest.approx(2.45e-6, rel=1e-6)
     assert p[1.0]["sco"][1.0] == pytest.approx(1.98e-6, rel=1e-6)
-    assert p[0.8]["dco"][0] == pytest.approx(2.00e-6, rel=1e-6)   # code 0: one run
-    assert p[1.0]["dco"][1] == pytest.approx(2.70e-6, rel=1e-6)   # code 1: mean of two runs
+    assert p[0.8]["dco"][0] == pytest.approx(2.00e-6, rel=1e-6)
+    assert p[1.0]["dco"][1] == pytest.approx(2.70e-6, rel=1e-6)
 
 
 def test_supply_shift_of_the_cases_is_the_known_one():
     p = periods_post.periods(CASES)
     means = {}
     for vs in (0.8, 1.0):
-        d0, d1 = PERIODS[(vs, 1.0, 0)][1], PERIODS[(vs, 1.25, 1)][1]
-        means[vs] = [(PERIODS[(vs, cs, c)][0] - d0) / (d1 - d0)
-                     for cs, c in ((1.0, 0), (1.25, 1), (1.5, 1))]
+        d0, d1 = PERIODS[(vs, "dco", 0)], PERIODS[(vs, "dco", 1)]
+        means[vs] = [(PERIODS[(vs, "sco", cs)] - d0) / (d1 - d0) for cs in (1.0, 1.25, 1.5)]
         got = [m.implied_mean(p[vs]["sco"][cs], p[vs]["dco"][0], p[vs]["dco"][1])
                for cs in (1.0, 1.25, 1.5)]
         assert got == pytest.approx(means[vs], abs=1e-6)
@@ -45,9 +44,21 @@ def test_supply_shift_of_the_cases_is_the_known_one():
     assert got == pytest.approx(want, abs=1e-3)
 
 
+def test_periods_reads_the_running_ring_not_the_held_one(tmp_path):
+    # the SCO's record with its data columns swapped under the same names: the SCO's vector is flat
+    for f in CASES.glob("per_*.txt"):
+        shutil.copy(f, tmp_path / f.name)
+    f = tmp_path / "per_v0.8_sco_cs1.0.txt"
+    lines = f.read_text().splitlines()
+    body = [" ".join(ln.split()[i] for i in (0, 2, 1)) for ln in lines[1:]]
+    f.write_text("\n".join([lines[0]] + body) + "\n")
+    with pytest.raises(m.MeasureError):
+        periods_post.periods(tmp_path)
+
+
 def test_periods_refuses_a_missing_run(tmp_path):
     for f in CASES.glob("per_*.txt"):
-        if "cs1.5" not in f.name or "v1.0" not in f.name:
+        if f.name != "per_v1.0_dco_code1.txt":
             shutil.copy(f, tmp_path / f.name)
     with pytest.raises(m.MeasureError):
         periods_post.periods(tmp_path)

@@ -89,26 +89,18 @@ def boom():
     raise ValueError("boom")
 
 
-def test_side_by_side_keeps_the_order_and_overlaps(monkeypatch):
-    monkeypatch.setattr(runner, "cores_free", lambda: True)
+def test_side_by_side_keeps_the_order_and_overlaps():
     t0 = time.monotonic()
-    got = runner.side_by_side([(slow, "a", 0.6), (slow, "b", 0.1), (slow, "c", 0.3)], poll=0.05)
+    got = runner.side_by_side([(slow, "a", 0.6), (slow, "b", 0.1), (slow, "c", 0.3)])
     assert got == ["a", "b", "c"]
     assert time.monotonic() - t0 < 1.0                      # one after another would take 1.0 s
 
 
-def test_side_by_side_runs_one_at_a_time_without_a_free_core(monkeypatch):
-    monkeypatch.setattr(runner, "cores_free", lambda: False)
+def test_side_by_side_raises_a_task_failure_after_all_ended():
     t0 = time.monotonic()
-    got = runner.side_by_side([(slow, 1, 0.2), (slow, 2, 0.2), (slow, 3, 0.2)], poll=0.05)
-    assert got == [1, 2, 3]
-    assert time.monotonic() - t0 >= 0.6
-
-
-def test_side_by_side_raises_a_task_failure(monkeypatch):
-    monkeypatch.setattr(runner, "cores_free", lambda: True)
     with pytest.raises(ValueError):
-        runner.side_by_side([(slow, 1, 0.05), (boom,)], poll=0.05)
+        runner.side_by_side([(slow, 1, 0.3), (boom,)])
+    assert time.monotonic() - t0 >= 0.3
 
 
 def test_run_icarus_refuses_a_parameter_that_is_not_a_number(tmp_path):

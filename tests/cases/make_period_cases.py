@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
 """Generator of the periods bench's test cases (tests/cases/periods/*.txt).
 
-Writes six ngspice-wrdata-style waveform files, one per open-loop run of the periods deck,
-with trapezoid clocks of known periods on v(xdut.sco_a) and v(xdut.clk_a).  The files are
+Writes ten ngspice-wrdata-style waveform files, one per record of the periods deck (one ring
+running, the other's output held low), a trapezoid clock of known period on the running ring.  The files are
 committed; rerun this script to remake them.  The periods are in PERIODS below, and the test
 derives the expected means and supply shift from the same numbers.
 """
 
 from pathlib import Path
 
-# (supply V, sensor pF, code): (SCO period us, DCO period us)
+# (supply V, ring, sensor pF or code): period in us
 PERIODS = {
-    (0.8, 1.0, 0): (2.20, 2.00), (0.8, 1.25, 1): (2.45, 3.00), (0.8, 1.5, 1): (2.70, 3.00),
-    (1.0, 1.0, 0): (1.98, 1.80), (1.0, 1.25, 1): (2.21, 2.70), (1.0, 1.5, 1): (2.43, 2.70),
+    (0.8, "sco", 1.0): 2.20, (0.8, "sco", 1.25): 2.45, (0.8, "sco", 1.5): 2.70,
+    (0.8, "dco", 0): 2.00, (0.8, "dco", 1): 3.00,
+    (1.0, "sco", 1.0): 1.98, (1.0, "sco", 1.25): 2.21, (1.0, "sco", 1.5): 2.43,
+    (1.0, "dco", 0): 1.80, (1.0, "dco", 1): 2.70,
 }
 T_END_US = 42.0        # 13 DCO cycles of 3 us: the post script needs 12 rising edges
 EDGE_US = 0.01
@@ -34,9 +36,12 @@ def clock_points(period, vdd, t_end, start):
 def main():
     out = Path(__file__).resolve().parent / "periods"
     out.mkdir(exist_ok=True)
-    for (vs, cs, code), (t_sco, t_dco) in PERIODS.items():
-        sco = clock_points(t_sco, vs, T_END_US, 0.30)
-        dco = clock_points(t_dco, vs, T_END_US, 0.55)
+    for old in out.glob("per_*.txt"):
+        old.unlink()
+    for (vs, ring, key), period in PERIODS.items():
+        run = clock_points(period, vs, T_END_US, 0.30 if ring == "sco" else 0.55)
+        held = [(0.0, 0.0), (T_END_US, 0.0)]
+        sco, dco = (run, held) if ring == "sco" else (held, run)
         times = sorted({p[0] for p in sco} | {p[0] for p in dco})
 
         def at(points, t):
@@ -48,7 +53,8 @@ def main():
         lines = [" time            v(xdut.sco_a)   v(xdut.clk_a)"]
         for t in times:
             lines.append(f" {t * 1e-6:.9e}  {at(sco, t):.9e}  {at(dco, t):.9e}")
-        (out / f"per_v{vs}_cs{cs}_code{code}.txt").write_text("\n".join(lines) + "\n")
+        name = f"per_v{vs}_sco_cs{key}.txt" if ring == "sco" else f"per_v{vs}_dco_code{key}.txt"
+        (out / name).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -11,13 +11,6 @@ tracks where the sensor lies between the DCO's two loads, with first-order noise
 decimator on the chip's 1.2 V standard cells makes one word per 512 DCO cycles, about 1.3 ms, and
 a real-number SystemVerilog model of the loop serves the chip's simulations.
 
-Status: every analog block is built on transistors; the ring pair and the phase detector are drawn
-(Magic, from the kit's device generators) and every whole-circuit bench runs them extracted. The
-loop model takes its parameters from block simulations at each corner (periods with one ring
-running at a time, .noise of the ring's devices and legs) and gives the ENOB; the sinc2 decimator
-has its self-checking bench around the model, a reset test and a run through the kit's stock
-OpenROAD flow. What is not met stands in `signoff/pending`, which CI prints.
-
 ## Block diagram
 
 ```
@@ -45,10 +38,54 @@ block its own supply pin (power per block) and leaves Q and CODE apart (open-loo
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) holds every row at the three corners, schematic (first cut)
-beside extracted (this revision), each with the run that made it; the review table
-(`doc/design_review.rst`) answers each finding of the design reviews; the failure log
-(`doc/failures.md`) keeps each design failure met, with its cause and fix.
+<!-- results: begin -->
+Results of the CI run at commit 640a60ea4df9aa14047edf137ce748ab20958565, command `.ci/run (clean
+clone, empty HOME)` (bbpll_cdc SIGNOFF PASS, osc_pair SIGNOFF PASS, pd SIGNOFF PASS), written by
+doc/results.py (do not edit this block by hand); the generated results (doc/results.md) hold every
+table and say what made each figure.  Each row at each corner, the worst of its conditions:
+
+| row | made by | limit | tt | slow_cold | fast_hot | verdict |
+|---|---|---|---|---|---|---|
+| power | transistors; bias schematic | <= 2.5 uW | 1.9154 | not run | not run | met |
+| lock | transistors; bias schematic | <= 0 cycles | 0 | 0 | 0 | met |
+| rise | transistors; bias schematic | >= 1 counts of 128 | 28 | 26 | 32 | met |
+| supply | transistors; bias schematic | <= 1 % FS | 0.1265 | 0.2392 | 0.1921 | met |
+| mismatch | transistors; bias schematic | <= 2 % | 0.76005 | not run | not run | met |
+| startup | transistors; bias schematic | <= 100 us | 44.668 | 65.735 | 39.382 | met |
+| enob | model | >= 8 bits | 8.545 | 8.501 | 8.77 | met |
+| enob_stretch | model | >= 10 bits | 8.545 | 8.501 | 8.77 | stretch, missed |
+| agreement | model and transistors; bias schematic | <= 2 % FS | 0.781 | 0 | 0.781 | met |
+| conversion_tt | transistors; bias schematic | >= 1 and <= 1.6 ms | 1.3848 | not run | not run | met |
+| handoff | transistors; bias schematic | <= 0 bits | 0 | 0 | 0 | met |
+| decim_bench | logic | <= 0 words | 0 | not run | not run | met |
+| decim_reset | logic | <= 0 bits | 0 | not run | not run | met |
+| flow_route | logic | <= 0 violations | 0 | not run | not run | met |
+| flow_setup | logic | >= 0 ns | 496.38 | not run | not run | met |
+| flow_hold | logic | >= 0 ns | 0.1102 | not run | not run | met |
+| restart | transistors; bias schematic | <= 100 us | 43.224 | 62.178 | 35.627 | met |
+| mismatch_mean | transistors; bias schematic | >= -0.5 and <= 0.5 % | 0.91907 | not run | not run | stretch, missed |
+| pair_mismatch | extracted layout | <= 2 % | 0.74471 | not run | not run | met |
+| pair_mismatch_mean | extracted layout | >= -0.5 and <= 0.5 % | 1.6614 | not run | not run | stretch, missed |
+| pd_function | extracted layout | <= 0 samples | 0 | 0 | 0 | met |
+
+Transistors: ngspice on bbpll_cdc's cells as configured, the drawn osc_pair and pd extracted, lshift
+from its netlist file; 'bias schematic': bias simulated from its SPICE netlist with no layout
+extracted (signoff's report of the run).
+<!-- results: end -->
+
+Status: every analog block is built on transistors; the ring pair and the phase detector are drawn
+(Magic, from the kit's device generators) and every whole-circuit bench runs them extracted. The
+loop model takes its parameters from block simulations at each corner (periods with one ring
+running at a time, .noise of the ring's devices and legs) and gives the ENOB; the sinc2 decimator
+has its self-checking bench around the model, a reset test and a run through the kit's stock
+OpenROAD flow. What is not met stands in `signoff/pending`, which CI prints.
+
+The generated results (`doc/results.md`, written by `doc/results.py` from one CI run's reports
+and logs) hold every row at the three corners, the transfer, the loop model's parameters, the
+error split, the thread time and the planted faults, each figure with what made it; the datasheet
+(`doc/datasheet.md`) holds the rest and cites them; the review table (`doc/design_review.rst`)
+answers each finding of the design reviews; the failure log (`doc/failures.md`) keeps each
+design failure met, with its cause and fix.
 
 ## Tools this project needs
 
