@@ -6,13 +6,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 4
 CROSSINGS := ss_hot_hi ff_cold_hi ff_hot_lo ss_cold_bcs ff_hot_wcs sf_tt fs_tt
 
-.PHONY: all setup test pytest signoff main model ring-noise decim flow flow-png open-sensor detuned-lock contributors crossings shuffle-check lock layout layout-osc_pair layout-pd clean
+.PHONY: all tools setup test pytest signoff main model ring-noise decim flow flow-png open-sensor detuned-lock contributors crossings shuffle-check results lock layout layout-osc_pair layout-pd clean
 
 ## the analog blocks are SPICE sources; the drawn ones' GDS is built from their scripts
 all: layout
 
+## the tools every target uses: Icarus from Debian's packages if it is missing, the rest checked
+## (the machine's EDA tools, the kit and the flow are not installed here)
+TOOLS := ngspice signoff magic klayout netgen iverilog vvp yosys openroad
+tools:
+	@command -v iverilog >/dev/null 2>&1 && command -v vvp >/dev/null 2>&1 || \
+	  { apt-get update -qq && apt-get install -y -qq iverilog; }
+	@for t in $(TOOLS); do command -v $$t >/dev/null 2>&1 || { echo "tools: $$t is not on PATH"; exit 1; }; done
+	@[ -d "$${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "tools: PDK_ROOT holds no ihp-sg13g2 kit"; exit 1; }
+	@[ -f "$${FLOW_HOME:-}/Makefile" ] || { echo "tools: FLOW_HOME is not OpenROAD-flow-scripts' flow folder"; exit 1; }
+
 ## Python packages that the benches and tests import (pinned in requirements.txt)
-setup:
+setup: tools
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 ## the project's test command: the pytest suite, the layouts, then signoff run, whole, on each configuration
@@ -47,7 +57,7 @@ ring-noise: setup
 	@for c in tt slow_cold fast_hot; do $(SIGNOFF) sim $(CONFIG) ring_noise --corner $$c || exit 1; done
 
 ## the decimator's Icarus benches (signoff's decim bench): run folder build/decim, about 2 s
-decim:
+decim: tools
 	$(PY) tb/run_decim.py
 
 ## the sinc2 decimator through the kit's stock OpenROAD flow: run folder build/flow, about 5 min of one thread
@@ -120,6 +130,12 @@ crossings: setup layout
 ## agree (bench/shuffle_check.py).  About 25 min on 8 cores.
 shuffle-check: setup layout
 	$(PY) bench/shuffle_check.py 1 2 3 4 5 6
+
+## the generated results (doc/results.md and the README's results block) from one CI run:
+## RUN is the run's clean clone, WALL the CI wall time it printed (s)
+results:
+	$(PY) doc/results.py $${RUN:?RUN, the CI run's clone}/build/signoff --clone $(RUN) \
+	  --command ".ci/run (clean clone, empty HOME)" --wall $${WALL:?WALL, the CI wall time in s}
 
 ## copy the locked limits from the shared lock (never edited here; CI does not run this)
 lock:

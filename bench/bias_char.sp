@@ -1,38 +1,15 @@
-bias characterisation: PTAT reference with its two outputs on ring-leg diodes
-* Deck of the bias block (spice/bias.sp).  The supply is {vdd} (signoff sets it per corner).
-* Each output drives a ring leg's stand-in, an NMOS diode w=0.5u l=10u, through an ammeter, with
-* the 10 fF of wire that cdc.sp estimates.  Figures, all from this run at its corner:
-*   iref_s_na, iref_d_na    settled output currents after the ramp (transient)
-*   iref_match_pct          (IREF_S - IREF_D) / IREF_D of those, in %: the outputs' systematic match
-*                           (the corner models carry no mismatch; the match bench samples that)
-*   iref_s_op_na            the same from .op (a check that .op finds the running state)
-*   power_uw                core power (supply current less the two output currents) x VDDA,
-*                           the mean of the last 50 us of the transient
-*   i_startup_na            current of the start-up branch (MS1 + MS2) at the end of the transient
-*   t_start_us              from the start of the 10 us ramp (uic, from zero) until IREF_S stays
-*                           within 10 % of its final value
-*   line_sens_pct_v         d(IREF_S)/IREF_S per volt of VDDA, 0.8 to 1.0 V (DC sweep)
-*   loop_gain               the self-biased loop's return ratio at the operating point (.tf)
-*   comp_drop_pct           fall of IREF_S when its pin moves from 0.3 to 0.6 V at VDDA 0.8 V
-*   in_10hz_pa, in_1khz_pa, in_100khz_pa   output-current noise density (pA/rtHz) of IREF_S
-*                           into its load (flicker dominates at 10 Hz, thermal at 100 kHz)
-*   in_rms_pa, in_rms_ppm   that noise integrated from 1 Hz to 100 kHz (pA rms, ppm of IREF_S)
-*   ind_rms_pa, ind_rms_ppm noise of IREF_S - IREF_D, 1 Hz to 100 kHz: the part that is
-*                           independent between the rings (the common part cancels in the ratio)
-*   ind_10hz_pa, ind_1khz_pa, ind_100khz_pa   density of IREF_S - IREF_D (each ring: 1/sqrt 2 of it)
-*   rhigh_noise_ratio       noise of a lone rhigh of the core's size at 0 V, 10 Hz to 1 kHz,
-*                           over that of an ideal resistor of the same value: the kit's rhigh
-*                           subcircuit must make thermal noise in .noise (about 1)
-* Noise is ngspice .noise at the operating point (thermal and flicker of every device): an estimate.
+* ==============================================================================================
+* bias_char.sp: bias block characterisation, outputs on ring-leg diodes
+* ==============================================================================================
 .include ../spice/bias.sp
 
 VDD   vdda 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 XDUT  vdda 0 is id bias
 VMS   is isl 0
 VMD   id idl 0
-XLS   isl isl 0 0 sg13_lv_nmos w=0.5u l=10u
+XLS   isl isl 0 0 sg13_lv_nmos w=0.5u l=10u   $ a ring leg's stand-in
 XLD   idl idl 0 0 sg13_lv_nmos w=0.5u l=10u
-XWS   is 0 cparasitic c=10f
+XWS   is 0 cparasitic c=10f                 $ wire, as cdc.sp estimates
 XWD   id 0 cparasitic c=10f
 * output currents as voltages for .noise (bench only)
 HS    ns 0 VMS 1
@@ -66,6 +43,7 @@ let r_rhigh = 0.1 / i(vrtm)
 set is_op = "$&i_s_op"
 set r_ratio = "$&r_ratio"
 set r_rhigh = "$&r_rhigh"
+* against iref_s_na: .op must find the running state
 let iref_s_op_na = i_s_op * 1e9
 print iref_s_op_na
 * return ratio T of the positive-feedback loop: a current into VN gains 1/(1-T) in MN1, and
@@ -82,6 +60,7 @@ dc vcs 0.3 0.6 0.3
 let comp_drop_pct = 100 * (1 - i(vcs)[1] / i(vcs)[0])
 print comp_drop_pct
 * ---- noise of IREF_S, and of IREF_S - IREF_D (dec 20 from 1 Hz: point 20 is 10 Hz, 60 is 1 kHz) ----
+* .noise at the operating point: an estimate; IREF_S - IREF_D is the rings' independent part
 noise v(ns) vdd dec 20 1 100k
 let in_rms_pa = onoise_total * 1e12
 let in_rms_ppm = onoise_total / $is_op * 1e6
@@ -101,6 +80,7 @@ let ind_1khz_pa = onoise_spectrum[60] * 1e12
 let ind_100khz_pa = onoise_spectrum[100] * 1e12
 print ind_10hz_pa ind_1khz_pa ind_100khz_pa
 * ---- rhigh noise against an ideal resistor of its value, both at 0 V ----
+* the kit's rhigh must make thermal noise in .noise: a ratio of about 1
 alter vrt dc = 0
 alter rref = $r_rhigh
 noise v(nrt) vrt dec 10 10 1k
@@ -116,6 +96,7 @@ let n = length(time) - 1
 let ifin = i(vms)[n]
 let iref_s_na = i(vms)[n] * 1e9
 let iref_d_na = i(vmd)[n] * 1e9
+* systematic only: the corner models carry no mismatch
 let iref_match_pct = 100 * (i(vms)[n] - i(vmd)[n]) / i(vmd)[n]
 let late = time ge 150u
 let p_core = (-i(vdd) - i(vms) - i(vmd)) * v(vdda)

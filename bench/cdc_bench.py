@@ -1,36 +1,8 @@
 #!/usr/bin/env python3
-"""cdc bench: the whole converter on transistors, closed loop, at 1.0, 1.25 and 1.5 pF.
-
-A command bench of signoff: it runs once for each corner, writes its own ngspice decks around
-$SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the cells), runs them in
-$SIGNOFF_DIR, one folder and one ngspice thread a run, and prints its figures as
-`name = number`.
-
-The open-loop runs go one after another, the three closed-loop runs side by side
-(runner.side_by_side): they are CI's critical path, one closed-loop run instead of three.
-
-1. Open loop (five runs): cdc_core with CODE driven from a source through 10 kohm and one ring
-   running while the other is held (its stage-1 node tied to VDDA): the SCO alone at 1.0, 1.25
-   and 1.5 pF, the DCO alone at code 0 and code 1, each from the held start (start_open.sp),
-   1 + 6 + 1 edges.  They size the closed-loop runs, serve as the reference of the
-   closed-minus-open check (DR-6) and give the loop model its parameters (bench/loop_model.py:
-   T = T0 + K*C, the DCO's loads CB and CR, the SCO's high share).
-2. Closed loop (three runs, one sensor value each, DR-5): cdc_core with Q = CODE, started near
-   lock from a defined state (start_state.sp: SENS, the pair's labelled LOAD and the phase
-   detector's labelled latch nets by .ic, the bias solved by the operating point), SETTLE DCO
-   cycles, then a WINDOW of 128 cycles.
-3. The model (model/cdc_loop.sv in Icarus, noiseless) over the same 128 DCO periods, started
-   from the transistor run's phase (the SCO's falling edge after the window's first DCO edge)
-   and code (R2-9); agree_pct is the largest difference of the two means, in % of full scale.
-   For comparison, the model started at a fixed phase (half the SCO's period, code 0) prints
-   agree_unaligned_pct.
-
-Figures (rows in the locked limits): slips, rise_min, power_uw, bit_errors, conv_ms, agree_pct;
-and, per sensor value, the ones count, the mean, power per block (DR-1), the closed-minus-open DCO
-period (DR-6) and each run's wall and thread time (DR-5, R2-4); thread_s, the sum.
-A run whose log holds a start state on a missing node, an out-of-range device or an error
-fails the bench (R2-6).
-"""
+# ==============================================================================================
+# cdc_bench.py: the whole converter on transistors, closed loop
+# ==============================================================================================
+"""cdc bench: open-loop periods, closed-loop runs at 1.0, 1.25 and 1.5 pF, the model beside."""
 
 import os
 import sys
@@ -166,6 +138,7 @@ def main(argv):
         # ---- 3. the model over the same window, from the run's phase and code (R2-9) ----
         ones_model = loop_model.run_window(folder / "model", params, cs, r["phase0"], r["code0"], WINDOW)
         t_sco_model = params["T0"] + params["K"] * cs * 1e-12
+        # for comparison: the model from a fixed phase (half the SCO's period) and code 0
         ones_fixed = loop_model.run_window(folder / "model_fixed", params, cs, 0.5 * t_sco_model, 0, WINDOW)
         agree[cs] = 100.0 * abs(ones_model - r["ones"]) / WINDOW
         print(f"start_phase_ns_{t} = {r['phase0'] * 1e9:.1f}")
@@ -191,7 +164,7 @@ def main(argv):
 
 
 def closed_loop_figures(w, vdd, vddd):
-    """Figures of one closed-loop run from its waveforms (see the module's docstring)."""
+    """Figures of one closed-loop run from its waveforms."""
     t = w["time"]
     clk = m.crossings(t, w["v(xdut.clk_a)"], vdd / 2, "rise", hyst=0.1 * vdd)
     sco = m.crossings(t, w["v(xdut.sco_a)"], vdd / 2, "rise", hyst=0.1 * vdd)

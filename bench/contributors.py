@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""DR-4, outside CI (`make contributors`): the largest contributors to the ring-to-ring mismatch.
-
-For each device group, a copy of the project in build/contrib/GROUP in which every kit device
-outside the group has its mismatch switched off (the kit's own instance switch mm_ok=0), and the
-match bench run there on the schematic (`--schematic`: the extracted netlists name their devices
-by number, and the kit's mismatch is each device's own, which the wiring does not change) with N
-seeded samples at tt.  Each group's sigma is then its own
-contribution; the table gives each group's share of the summed variance beside the sigma of a
-run with every device's mismatch on.  One group at a time: the groups' variances add up to the
-whole only as far as the contributions are independent and small, which the table shows.
-
-    python3 bench/contributors.py [N]        (default 15 samples a group)
-"""
+# ==============================================================================================
+# contributors.py: each device group's share of the ring-to-ring mismatch
+# ==============================================================================================
+"""DR-4, outside CI (`make contributors`): python3 bench/contributors.py [N], N samples a group."""
 
 import csv
 import math
@@ -66,6 +57,7 @@ def starved_switchable(text):
 
 
 def make_copy(group):
+    # the project copied, every kit device outside the group at the kit's own switch mm_ok=0
     folder = OUT / group
     if folder.exists():
         shutil.rmtree(folder)
@@ -84,6 +76,8 @@ def run(group, samples):
     folder = make_copy(group)
     log = folder / "contrib.log"
     with open(log, "w") as f:
+        # --schematic: the extracted netlists number their devices, and each device's mismatch is
+        # its own, which the wiring does not change
         rc = subprocess.run(["signoff", "sim", "signoff/bbpll_cdc.toml", "match", "--corner", "tt", "--schematic",
                              "--samples", str(samples)], cwd=folder, stdout=f, stderr=subprocess.STDOUT).returncode
     values = folder / "build" / "signoff" / "bbpll_cdc.sim.match" / "spec" / "values.csv"
@@ -96,6 +90,7 @@ def run(group, samples):
 def main(argv):
     samples = int(argv[0]) if argv else 15
     results = {group: run(group, samples) for group in ["all", *GROUPS]}
+    # the groups' variances add up to the whole only while they are independent and small
     total = sum(results[g][0] ** 2 for g in GROUPS)
     print(f"DR-4 contributors: sigma of (f_sco - f_dco)/f_dco, {samples} seeded samples a group, tt")
     print(f"{'group':16} {'sigma_pct':>10} {'share':>7} {'mean_pct':>9}")

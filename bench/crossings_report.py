@@ -1,20 +1,8 @@
 #!/usr/bin/env python3
-"""Table of the crossings runs (`make crossings`): each block's bench at each crossing corner.
-
-Reads build/crossings/BENCH-CORNER/spec/BENCH/CORNER/run.log (written by `signoff sim
-bench/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER`) and prints one
-markdown table a block, with the figures that judge it and a verdict per corner:
-- bias: the loop gain below 1 and the bias alone started within 100 us;
-- ring pair: both CODE windows around the DCO clock edge at least 50 ns (architecture: timing
-  windows), the open-loop means rising within (0, 1) across 1.0, 1.25 and 1.5 pF;
-- pd: the falling-edge non-overlap positive, every transient run to its end, at least 10
-  metastability time constants left in the 50 ns window;
-- lshift: both copies reach the right rails with under 10 nA idle at nominal supplies and at
-  both supply crossings (its own pass flags);
-- power-up in either supply order (startup_order, through signoff/bbpll_cdc.toml, at the three
-  locked corners): reference, rings and the 1.2 V outputs up within 100 us of the later ramp.
-A run with no log, or a figure missing from one, is an error: the table is never partial.
-"""
+# ==============================================================================================
+# crossings_report.py: table of the crossings runs, a verdict per corner
+# ==============================================================================================
+"""Table of the crossings runs (`make crossings`), never partial: a missing log or figure fails."""
 
 import re
 import sys
@@ -56,6 +44,7 @@ def judge(bench, f, where):
         return gain < 1 and t < 100, f"{iref:.1f} nA, loop gain {gain:.3f}, started {t:.1f} us"
     if bench == "ring_char":
         wb, wa, m0, m1, m2 = need(f, ["win_before_ns", "win_after_ns", "mean_1p00", "mean_1p25", "mean_1p50"], where)
+        # CODE windows of 50 ns or more (architecture: timing windows), means rising within (0, 1)
         ok = wb >= 50 and wa >= 50 and 0 < m0 < m1 < m2 < 1
         return ok, f"window {wb:.0f}/{wa:.0f} ns, means {m0:.3f}/{m1:.3f}/{m2:.3f}"
     if bench == "pd_char":
@@ -79,6 +68,7 @@ def main(argv):
                 ok, text = judge(bench, figures(top, bench, corner), f"{bench} {corner}")
                 print(f"| {corner} | {'holds' if ok else 'FAILS'} | {text} |")
         print("\n| startup_order | verdict | figures |\n|---|---|---|")
+        # startup_order through signoff/bbpll_cdc.toml, at its three locked corners
         for corner in ("tt", "slow_cold", "fast_hot"):
             ok, text = judge("startup_order", figures(top, "startup_order", corner), f"startup_order {corner}")
             print(f"| {corner} | {'holds' if ok else 'FAILS'} | {text} |")

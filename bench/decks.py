@@ -1,12 +1,7 @@
 # ==============================================================================================
 # decks.py: the whole converter's decks and open-loop runs
 # ==============================================================================================
-"""Both decks instantiate cdc_core (spice/cdc.sp) with an ammeter in each block's VDDA pin, the
-sensor bench model on SENS and the decimator's input pins as the 1.2 V load.  Closed, Q and CODE
-are one net, as in cdc; open, CODE comes from a source through 10 kohm, and one ring runs while
-the other is held (its stage-1 node tied to VDDA through 10 kohm), so that each ring's period is
-its own, with no pull from the other ring (the plan's second review, case 2).
-"""
+"""The closed-loop and open-loop decks around cdc_core, and the open-loop runs."""
 
 import sys
 from pathlib import Path
@@ -37,8 +32,9 @@ wrdata wave.txt {' '.join(SAVED)}
 """
 
 
-# the held ring's stage-1 node, tied to VDDA (start_open.sp starts both rings there): SENS is a
-# port; LOAD is osc_pair's labelled net, reached by its flattened name (R2-6)
+# the held ring's stage-1 node, tied to VDDA (start_open.sp starts both rings there), so that
+# each ring's period is its own, with no pull from the other (the plan's second review, case 2);
+# SENS is a port, LOAD osc_pair's labelled net, reached by its flattened name (R2-6)
 HOLD = {"sco": "RHOLD sens vdda 10k   $ the SCO held: stage 1's node at VDDA, the ring static",
         "dco": "RHOLD xdut.xosc.load vdda 10k   $ the DCO held: LOAD at VDDA, the ring static"}
 RUNS = {"sco": "v(xdut.sco_a)", "dco": "v(xdut.clk_a)"}     # each ring's buffered output

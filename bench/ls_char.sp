@@ -1,22 +1,11 @@
-lshift characterisation: delay, power per supply, idle current, supply crossings
-* Two copies, inv=0 (as for BS and SCO) and inv=1 (as for the clock), share one input driven
-* like CODE: the flip-flop's output inverter (kit devices) from a 3 ns ramp, with 20 fF of wire.
-* Each copy has its own VDDA and VDDD sources, so power is read per copy and per supply.
-* Loads: the kit's sg13g2_dfrbp_1 (D pin on the inv=0 copy, CLK pin on the inv=1 copy), plus
-* 10 fF of wire each.
-* Input: a 400 kHz square wave (the clock copy's activity; the code copy toggles at most as often).
-* Figures: delay_ns (worst of the four edges, IN at VDDA/2 to OUT at VDDD/2), vdda_power_uw and
-* vddd_power_uw (worst copy, 400 kHz), idle_vdda_na and idle_vddd_na (worst copy and state),
-* pass_nom, and at the crossings VDDA 0.8 V / VDDD 1.32 V and 1.0 V / 1.08 V: pass_08_132,
-* pass_10_108 (1 = both copies reach the right rail within 10% of VDDD, idle current < 10 nA),
-* with their delays; vdda_min_v: the lowest VDDA (bisected, 4 mV) at which both copies still
-* switch against VDDD 1.32 V, the contention margin below the 0.8 V corner.
-* ngspice control syntax: comparisons are written gt/lt ('>' would redirect output); the largest
-* step is an odd value so no step lands a hair before a source's breakpoint.
+* ==============================================================================================
+* ls_char.sp: level shifter characterisation, both copies, supply crossings
+* ==============================================================================================
 .include ../spice/lshift.sp
 .include sg13g2_stdcell.spice
 
 .param va={vdd} vd={vddd}
+* each copy its own supplies: power per copy and per supply
 VA0  va0  0 {va}            ; copy 0 (inv=0), VDDA
 VD0  vd0  0 {vd}            ; copy 0, VDDD
 VA1  va1  0 {va}            ; copy 1 (inv=1), VDDA
@@ -24,22 +13,23 @@ VD1  vd1  0 {vd}            ; copy 1, VDDD
 VDRV vdrv 0 {va}            ; input driver
 VLD  vld  0 {vd}            ; standard-cell loads
 
-* input: IN rises at ~0.1 us and falls at ~1.35 us, period 2.5 us
+* input: IN rises at ~0.1 us and falls at ~1.35 us, period 2.5 us (400 kHz, the clock's activity)
 VINS ins 0 PULSE({va} 0 100n 3n 3n 1.247u 2.5u)
 XIN  in  ins 0    0    sg13_lv_nmos w=0.40u l=0.13u  ; as pd's Q output inverter
 XIP  in  ins vdrv vdrv sg13_lv_pmos w=0.80u l=0.13u
-XWI  in  0 cparasitic c=20f
+XWI  in  0 cparasitic c=20f                        ; driven like CODE: 20 fF of wire
 
 X0   va0 vd0 0 in out0 lshift inv=0
 X1   va1 vd1 0 in out1 lshift inv=1
 
 XF0  f0q f0qn 0    out0 vld vld 0 sg13g2_dfrbp_1   ; D pin load
 XF1  f1q f1qn out1 0    vld vld 0 sg13g2_dfrbp_1   ; CLK pin load
-XW0  out0 0 cparasitic c=10f
+XW0  out0 0 cparasitic c=10f                       ; wire
 XW1  out1 0 cparasitic c=10f
 
 .option method=gear reltol=1e-4
 
+* ngspice control: comparisons as gt/lt ('>' would redirect output)
 .control
 set num_threads=1
 setplot const
@@ -77,6 +67,7 @@ while ncase lt 3
     alterparam vd=1.08
     reset
   end
+  * largest step odd: no step lands a hair before a breakpoint
   tran 100p 5.2u 0 0.973n
   let w_a = v(va0)[0]
   let w_d = v(vd0)[0]

@@ -1,15 +1,6 @@
-* match: SCO-to-DCO frequency mismatch with equal nominal loads, one seeded sample a run
-*
-* cdc_core with the loop open (CODE held at 0 through 10 kohm), so the DCO's stage 1 carries Cb
-* and the off Cr; the sensor bench model at 0.75 pF, so that sensor plus the 0.25 pF pad
-* estimate equal Cb (1.00 pF), and both loaded nodes carry the same ESD pair and off-switch
-* replica.  signoff runs it once per seeded mismatch sample; each run starts from a defined
-* state, both rings alike (start_open.sp), one transient until both rings have made
-* measure.OPEN_EDGES rising edges (record.ctl).  match_post.py prints mismatch_pct = (f_sco - f_dco)/f_dco
-* in % from the mean periods over six cycles after the first (measure.open_period); the row takes its
-* sigma over the samples.  The nominal offset
-* of the two loads (sensor and pad against the MIM array) moves the mean of the samples, not
-* their sigma.
+* ==============================================================================================
+* match.sp: SCO-to-DCO frequency mismatch, equal nominal loads, one sample
+* ==============================================================================================
 .include ../spice/bias.sp
 .include ../spice/osc_pair.sp
 .include ../spice/pd.sp
@@ -22,9 +13,10 @@
 VDDA vdda 0 {vs}
 VDDD vddd 0 {vddd}
 VCODE vcode 0 0
-RCODE vcode code 10k
+RCODE vcode code 10k   $ loop open: CODE at 0, the DCO on Cb and the off Cr
 XDUT vdda vdda vdda vdda vddd 0 sens bs clk sco q code cdc_core
-XSEN sens vdda 0 sensor cs=0.75p
+* the loads' nominal offset moves the samples' mean, not their sigma
+XSEN sens vdda 0 sensor cs=0.75p   $ with the 0.25 pF pad: Cb (1.00 pF)
 XDIG vddd 0 bs clk sco digital_load
 .include start_open.sp
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Post script of the match deck: SCO-to-DCO frequency mismatch of one seeded sample.
+# ==============================================================================================
+# match_post.py: one sample's SCO-to-DCO frequency mismatch
+# ==============================================================================================
+"""Post script of the match and pair_match decks.
 
 Reads match.txt from $SIGNOFF_DIR (both rings open loop with equal nominal loads) and prints
 mismatch_pct = (f_sco - f_dco) / f_dco in %, from the open-loop record's mean periods
@@ -26,9 +29,12 @@ def main(argv):
         if node not in w:
             raise m.MeasureError(f"match.txt has no vector {node}")
         per[ring] = m.open_period(m.crossings(w["time"], w[node], vdd / 2, "rise", hyst=0.1 * vdd))
-    print(f"t_sco_us = {per['sco'] * 1e6:.5f}")
-    print(f"t_dco_us = {per['dco'] * 1e6:.5f}")
-    print(f"mismatch_pct = {m.frequency_mismatch_pct(per['sco'], per['dco']):.4f}")
+    # printed to the resolution the transient holds: another element order of the extracted
+    # pair moved a sample's periods by up to 0.13 ns and its mismatch by up to 0.007 %
+    # (make shuffle-check, failure log)
+    print(f"t_sco_us = {per['sco'] * 1e6:.3f}")
+    print(f"t_dco_us = {per['dco'] * 1e6:.3f}")
+    print(f"mismatch_pct = {m.frequency_mismatch_pct(per['sco'], per['dco']):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Mean and sigma of the match bench's samples, from a `signoff sim ... match` run's values.csv.
-
-Prints "MEAN_PCT,SIGMA_PCT" (the rows mismatch_mean and mismatch), the form that the cdc
-bench's --detune takes (DR-3, make detuned-lock).  A missing file or row is an error.
-"""
+# ==============================================================================================
+# match_stats.py: mean and sigma of the match bench's samples
+# ==============================================================================================
+"""The match run's mean and sigma (values.csv of `signoff sim ... match`) as MEAN_PCT,SIGMA_PCT,
+the form of the cdc bench's --detune (DR-3, make detuned-lock)."""
 
 import csv
 import sys

@@ -1,13 +1,8 @@
-"""Measurement code of the converter's benches.
-
-Edge times, periods, phase slips, ones counts, bit errors, mean power, settling and start-up
-times, and the mean implied by open-loop periods.  Every bench script reads its waveforms
-through `read_wrdata` and computes its figures here, so that one tested definition serves all.
-The tests are in tests/test_measure.py.
-
-Any input that can't give a figure (a missing or garbled file, too few edges, a window outside
-the data) raises MeasureError: a figure is never guessed.
-"""
+# ==============================================================================================
+# measure.py: measurement code of the converter's benches
+# ==============================================================================================
+"""One tested definition of each figure for every bench, from waveforms read by read_wrdata.
+An input that can't give a figure raises MeasureError: a figure is never guessed."""
 
 import math
 from pathlib import Path

@@ -1,30 +1,8 @@
 #!/usr/bin/env python3
-"""model bench: the loop model's parameters from block simulations, and its resolution (ENOB).
-
-A command bench of signoff, run once for each corner with the converter's cells (bias, the
-drawn ring pair, the drawn phase detector, the level shifters) through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST; no parameter is typed in.
-
-1. Periods: the cdc bench's five open-loop runs, one ring at a time (the SCO alone at 1.0, 1.25
-   and 1.5 pF, the DCO alone at code 0 and 1): T = T0 + K*C through the SCO's, the DCO's loads
-   CB and CR in the sensor's farads, the SCO's high share (model/loop_model.py).
-2. Noise: .noise of the ring's starving devices, legs and the bias output that feeds them, at
-   the corner's bias point, and the stages' shares of the period (bench/noise.py).  ngspice
-   has no periodic noise analysis: the jitter and flicker terms are an estimate from .noise.
-   They become the model's noise terms (loop_model.noise_params): the stages' own white noise as
-   period jitter, their own flicker, and the legs' common term (white floor and 1/f, with the
-   legs' pole; R2-10).
-3. ENOB: the model (model/cdc_loop.sv) driving the sinc2 RTL (rtl/sinc2.sv) in Icarus, 64 sensor
-   values from 1.0 to 1.5 pF, one 512-cycle word each (the value held for two words, the second
-   taken), rms error against the noiseless transfer (Cs - CB)/CR; span = 0.5 pF / CR.  The same
-   record with one term at a time gives the error split (DR-2): quantisation, own white, own
-   flicker, the legs' common white and common flicker; and the record with all but the common
-   term shows that term's weight (R2-10).
-
-Figures: enob_bits (rows enob, enob_stretch) and, beside it, the model's parameters, the error
-of each term alone and its share of the summed variance, and thread_s (the ngspice and Icarus
-thread time).
-"""
+# ==============================================================================================
+# model_bench.py: the loop model's parameters and its ENOB
+# ==============================================================================================
+"""model bench: the loop model's parameters from block simulations, and its resolution (ENOB)."""
 
 import os
 import sys
@@ -71,7 +49,7 @@ def main():
     params = lm.model_params(fit, float(np.mean([duty[c] for c in (1.0, 1.25, 1.5)])))
     lm.print_params(fit, params)
 
-    # ---- 2. noise terms (an estimate from .noise) ----
+    # ---- 2. noise terms (an estimate from .noise: ngspice has no periodic noise analysis) ----
     t_mid = fit["T0"] + fit["K"] * (fit["CB"] + 0.5 * fit["CR"])   # the locked period, mid-range
     res = noise.characterise(out / "noise", header, netlist, vdd)
     own, common_term = lm.ring_figures(res)
@@ -89,7 +67,7 @@ def main():
 
     # ---- 3. ENOB and its split ----
     f_min = 1.0 / (WORDS * 512 * t_mid)          # the record's length: the lowest flicker pole
-    span = 0.5e-12 / fit["CR"]
+    span = 0.5e-12 / fit["CR"]                    # 1.0-1.5 pF against the noiseless (Cs - CB)/CR
     print(f"span_fs = {span:.5f}")
     print(f"f_min_hz = {f_min:.3f}")
     icarus0 = runner.threads()

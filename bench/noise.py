@@ -1,78 +1,8 @@
 # ==============================================================================================
 # noise.py: the ring's per-stage noise figures from .noise
 # ==============================================================================================
-"""Per-stage noise figures of the matched ring, from ngspice .noise, for the loop model.
-
-An estimate, not a periodic noise analysis (ngspice has none): every spectrum below is the
-.noise of a DC operating point, each stage's starving path held at the state it has while it
-carries the period's charge, weighted afterwards by the share of the period it spends there.
-
-Used by the ring_noise bench (bench/ring_noise.py) and the model bench.  `characterise` writes
-and runs two decks; its netlist must hold the bias block (`bias`) and not the schematic ring:
-the ring and its stages come from spice/ring.sp (or a patched copy) and spice/starved_inv.sp.
-
-1. The noise deck (one ngspice run, Sparse 1.3: KLU refuses .noise; .op, one .ac point,
-   thirteen .noise sweeps, 0.1 Hz to 10 MHz, 10 points a decade).  The bias block feeds two
-   schematic `ring` instances (IREF_S and IREF_D), each static with its stage-1 node N1 held
-   at VSS by a source.  Beside them, ten probe `starved_inv` instances, one per period-setting
-   stage k = 1..5 and side:
-     N  input at VDDA (NMOS inverter device on), output held at VDDA/2: the falling output's
-        path, NMOS starving device and NMOS inverter device in series;
-     P  input at VSS, output held at VDDA/2: the rising output's path.
-   Every probe's sizes are read at run time from the X1..X5 lines of spice/ring.sp
-   (stage_sizes); none is typed here.  The probes' gate lines come from ideal, noiseless sources
-   set (alter) to the SCO ring's own IREF and VBP operating-point voltages, so that
-     own[k][s](f)  = S_I(f) / I^2 of the probe's held-output current: the starving device's and
-                     its series inverter device's own noise only (1/Hz);
-     gm/I[k][s]    = |dI/dVg| / I of the same probe, from an .ac point at 1 Hz with 1 V on its
-                     gate source (1/V): the starving path's gm over its current, inverter
-                     device's source degeneration included.
-   The gate lines' part: .noise of v(iref_s, iref_d) and of v(xrs.vbp, xrd.vbp).  The bias
-   core's noise (VPO, its rhigh resistor) reaches both rings alike and leaves the difference;
-   each ring's own legs and own output stack (MPS1-6 or MPD1-6) are independent and equal in
-   size, so half of the difference's PSD is one ring's independent gate-line noise S_vg[s]
-   (V^2/Hz).  It moves every starving device of side s by dI/I = gm/I * dVg, the same sign in
-   all of them (and the P side's the other way: a PMOS conducts more as VBP falls), so for the
-   ring's period (relative frequency y = sum over k, s of w[k][s] dI[k][s]/I[k][s], w the
-   stage weights below: a stage's share of the period shrinks as its current grows) it acts
-   through
-       G[s] = sum_k w[k][s] gm/I[k][s] / sum_k w[k][s]     (weighted gm/I of side s),
-       common[s](f) = G[s]^2 S_vg[s](f)                    (1/Hz).
-   IREF's noise reaches VBP through the mirror leg, so the lines are correlated: a thirteenth
-   sweep, of v(iref_s,iref_d) - v(xrs.vbp,xrd.vbp), gives their cross-spectrum and the ring's
-   common term from both sides together (common_ring).
-   The drawn ring (osc_pair, extracted) has no inner node names and cannot be probed, so the
-   schematic ring stands in: the .noise of a DC bias point is not moved by the layout's wiring
-   capacitance below the legs' pole, where the 1 pF and 2 pF decoupling devices dominate (an
-   argument; no run on the drawn pair was made).
-   Left out by a DC .noise: the sampled (kT/C-like) noise at each threshold crossing and the
-   noise of the next stage's trip point; the state of a stage between the rails is stood for
-   by its output held at VDDA/2.
-2. The weight deck (one transient): the schematic `sco` (spice/sco.sp) with the sensor bench
-   model at 1.25 pF on SENS, fed by the bias block, IREF_D loaded by a static ring's legs;
-   started from a defined state (SENS held high during the operating point, as
-   bench/start_open.sp), one transient until stage 1's node has made SKIP + NCYC + 1
-   rising edges (a record length in cycles; bench/record.ctl).  Over NCYC whole cycles: for each stage k and
-   output direction, the time from its input crossing VDDA/2 to its output crossing VDDA/2,
-   divided by the period: w[k][N] (output falling) and w[k][P] (output rising).  The ten add
-   up to 1 (each delay starts where the last ended); stage 2's falling delay is about zero,
-   of either sign (its weak inputs trip about when stage 1's slow ramp reaches VDDA/2).
-   Schematic ring: no wire estimates, nor the drawn pair's extracted capacitance.
-3. Fits: own[k][s](f) ~ A + B/f over the grid up to FIT_OWN_FMAX; common[s](f) ~
-   (A + B/f) / (1 + (f/fp)^2) up to COM_FIT_SPAN x fp (above, the legs' roll-off is slower
-   than one pole's: com_hf_ratio, data over fit at F_HF, says by how much).
-
-Figures printed: i_na_s{k}_{n,p} (nA), gmi_s{k}_{n,p} (1/V), own_white_s{k}_{n,p} (1/Hz),
-own_flicker_s{k}_{n,p} (S = B/f: B in 1/Hz * Hz), gate_white_{n,p} (V^2/Hz),
-com_white_{n,p} (1/Hz), com_flicker_{n,p}, com_pole_hz_{n,p} (Hz), gmi_w_{n,p} (1/V),
-com_fit_resid_{n,p} and own_fit_resid_s{k}_{n,p} (largest relative misfit over the fit's range),
-com_fit_fmax_hz_{n,p}, com_hf_ratio_{n,p},
-com_ring_white, com_ring_flicker, com_ring_pole_hz, com_ring_fit_resid (the ring's common
-S_y from both lines with their correlation), com_corr_1hz, com_corr_1khz (the lines'
-correlation coefficient), weight_s{k}_{n,p}, weight_sum, period_us, thread_s_noise,
-thread_s_tran (ngspice thread s).
-Tests: tests/test_ring_noise.py.
-"""
+"""Per-stage noise figures of the matched ring for the loop model, from ngspice .noise: an
+estimate at DC operating points, weighted by each stage's share of the period."""
 
 import math
 import re
@@ -213,7 +143,13 @@ def _params(sizes):
 
 
 def noise_deck(header, netlist, vdd, sizes, ring_sp=RING_SP, inv_sp=INV_SP):
-    """The .op/.ac/.noise deck (see the module's doc): writes op.txt, ac.txt and noise_*.txt."""
+    """The .op/.ac/.noise deck: writes op.txt, ac.txt and noise_*.txt."""
+    # ngspice has no periodic noise analysis: each probe holds a stage's starving path in the
+    # state it has while it carries the period's charge, its output at VDDA/2 (N: input at VDDA,
+    # the falling output's path; P: input at VSS, the rising one's).  Left out: the sampled noise
+    # at each threshold crossing and the next stage's trip point.  The schematic ring stands in
+    # for the drawn one (no inner names to probe): below the legs' pole the 1 pF and 2 pF
+    # decoupling dominate its wiring (an argument; no run on the drawn pair was made).
     half = vdd / 2
     probes, runs = [], []
     for k in STAGES:
@@ -227,6 +163,8 @@ def noise_deck(header, netlist, vdd, sizes, ring_sp=RING_SP, inv_sp=INV_SP):
             f"HOP{k} hop{k} 0 VOP{k} 1",
         ]
         runs += [(f"own_s{k}_n", f"v(hon{k})", "vgn"), (f"own_s{k}_p", f"v(hop{k})", "vgp")]
+    # the gate lines: the bias core's noise reaches both rings alike and leaves their difference;
+    # IREF's reaches VBP through the mirror leg, so the two lines correlate (gate_nmp)
     runs += [("gate_n", "v(iref_s,iref_d)", "vgn"), ("gate_p", "v(xrs.vbp,xrd.vbp)", "vgp"),
              ("gate_nmp", "v(gnmp)", "vgn")]
     sweep = f"dec {PER_DECADE} {FSTART:g} {FSTOP:g}"
@@ -283,7 +221,8 @@ rusage time
 
 
 def tran_deck(header, netlist, vdd, ring_sp=RING_SP, inv_sp=INV_SP, sco_sp=SCO_SP):
-    """The weight deck (see the module's doc): writes tran.txt."""
+    """The weight deck, one transient of the schematic SCO: writes tran.txt."""
+    # schematic ring: no wire estimates, nor the drawn pair's extracted capacitance
     need = SKIP + NCYC + 1
     nodes = "v(sens) v(xs.xr.n2) v(xs.xr.n3) v(xs.xr.n4) v(xs.xr.n5)"
     return f"""\
@@ -601,6 +540,7 @@ def characterise(folder, header, netlist, vdd, ring_sp=RING_SP):
             elif len(f) != len(freq) or np.any(f != freq):
                 raise NoiseError("the noise runs' grids differ")
             res["i"][k][s] = cur
+            # the .ac point: 1 V on the probe's gate source at 1 Hz (inverter degeneration included)
             res["gm_over_i"][k][s] = ac[f"mag(i(vo{c}{k}))"] / cur
             res["own"][k][s] = psd / cur ** 2
             res["own_fit"][k][s] = fit_own(f, psd / cur ** 2)
@@ -643,7 +583,7 @@ def _at(f, v, f0):
 
 
 def figures(res):
-    """The printed figures {name: number} (see the module's doc for names and units)."""
+    """The printed figures {name: number}, in the units of characterise's keys (currents in nA)."""
     out = {}
     for k in STAGES:
         for s in SIDES:

@@ -1,15 +1,6 @@
-* pair_match: SCO-to-DCO frequency mismatch of the drawn ring pair alone, equal nominal loads
-*
-* osc_pair (extracted once drawn) with SENS on the sensor bench model at 0.75 pF (with the 0.25 pF
-* pad estimate equal to Cb) and CODE held at 0 through 10 kohm, so both stage-1 nodes carry equal
-* nominal loads.  Its outputs carry their converter loads: the phase detector (D, CK) and the
-* three level shifters' inputs as in cdc_core.  The two reference currents come from the bias
-* block (schematic), as in the converter; its two outputs' own mismatch (0.2 % sigma, bias_char)
-* is in the figure too, which makes it a little pessimistic for the pair alone.
-* One seeded sample a run, from a defined state (both stage-1 nodes held high: SENS and the
-* labelled LOAD, as bench/start_open.sp), one transient until both rings have made
-* measure.OPEN_EDGES rising edges (bench/record.ctl); match_post.py prints mismatch_pct =
-* (f_sco - f_dco)/f_dco, whose sigma over the samples is the row.
+* ==============================================================================================
+* pair_match.sp: SCO-to-DCO mismatch of the drawn pair alone
+* ==============================================================================================
 .include spice/osc_pair.sp
 .include spice/bias.sp
 .include spice/pd.sp
@@ -20,13 +11,14 @@
 .param vs={vdd}
 VDDA vdda 0 {vs}
 VDDD vddd 0 {vddd}
+* the bias's own output mismatch (0.2 % sigma) is in the figure: a little pessimistic
 XBIAS vdda 0 irs ird bias
 XWIS irs 0 cparasitic c=10f
 XWID ird 0 cparasitic c=10f
 VCODE vcode 0 0
-RCODE vcode code 10k
+RCODE vcode code 10k   $ CODE at 0: equal nominal loads
 XDUT vdda 0 irs ird sens code sco_a clk_a osc_pair
-XSEN sens vdda 0 sensor cs=0.75p
+XSEN sens vdda 0 sensor cs=0.75p   $ with the 0.25 pF pad: Cb
 * the converter's loads on the pair's outputs: phase detector and level shifters
 XPD  vdda 0 sco_a clk_a q qb pd
 XLBS vdda vddd 0 q     bs  lshift
@@ -35,6 +27,7 @@ XLSC vdda vddd 0 sco_a sco lshift
 XDIG vddd 0 bs clk sco digital_load
 XWSA sco_a 0 cparasitic c=15f
 XWCA clk_a 0 cparasitic c=15f
+* start: both stage-1 nodes held high, as start_open.sp
 .ic v(sens)={vs} v(xdut.load)={vs}
 
 .control

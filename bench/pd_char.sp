@@ -1,33 +1,6 @@
-pd characterisation: clock-to-Q, setup, hold, regeneration, falling-edge non-overlap, power
-* D and CK come through inverters of kit devices (as the rings' squaring buffers drive them),
-* fed by 5 ns ramps (pin edges ~1.5-2.5 ns, 10-90%); D and CK also carry the level shifters that
-* tap them at the top level.  Q carries its real loads: the DCO's code buffer (a small inverter),
-* a level shifter and 20 fF.  Only the cell's own supply VPD is measured for power.
-* ngspice control syntax: comparisons are written gt/lt/le ('>' would redirect output); largest
-* steps are odd values (19.37 ps ...) so that no step lands a hair before a source's breakpoint.
-* Every transient is checked to have reached its end (sim_failures counts those that did not:
-* a stopped run leaves the measures of the run before it).
-* Start state: both latches hold 0 (.ic on QM/QMB and QS/QSB, held during the operating point).
-* Timing runs use a 25 ns clock (the flip-flop is static; edges and loads are as in use): the
-* first edge sets Q, D moves, the second edge is timed.  Setup and hold are the D-to-CK offsets
-* (at the pins, 50% levels) where clock-to-Q has grown by 10%, worst of both polarities.
-* Regeneration: the D edge is bisected onto the metastable offset (24 steps, within 0.1 fs; clock
-* high 200 ns), then clock-to-Q is read 1, 0.1 and 0.01 ps from it: tau_ns = its growth over the
-* two decades / ln 100, tau_a_ns and tau_b_ns the single decades; tau_w_ns is read from the
-* closest run's waveform, the time |QM - QMB| takes from 20 to 200 mV / ln 10.  tcq_meta_ns is
-* the 0.01 ps case, n_tau_50ns = (50 ns - tcq_meta) / tau, the time constants left in the 50 ns
-* window.  (abstol is left at its default there: 1e-15 A stopped runs at the sources'
-* breakpoints with 'timestep too small'.)
-* Non-overlap at the falling CK edge, with D high (the master's set gate SM opens) and with D low
-* (its reset gate RM opens): from the slave's gate that was low (SS or RS) rising through VDDA/2,
-* so no longer passing, to the master's gate falling through VDDA/2, so passing:
-* nonoverlap_ns (the smaller of the two), nonoverlap_ok = 1 when positive; ckb_delay_ns is CK
-* falling to CKB rising (50%).
-* The power run uses the real 400 kHz clock with Q toggling every cycle (the worst activity).
-* Figures: tcq_ns, tcq_rise_ns, tcq_fall_ns, setup_ns, hold_ns, tau_ns, tau_a_ns, tau_b_ns,
-* tau_w_ns, tcq_meta_ns, n_tau_50ns, nonoverlap_ns, nonoverlap_ok, ckb_delay_ns, power_uw,
-* idle_na (the cell's supply current between edges), ck_edge_ns and d_edge_ns (the input edges,
-* 10-90%), sim_failures.
+* ==============================================================================================
+* pd_char.sp: phase detector timing, regeneration, non-overlap and power
+* ==============================================================================================
 .include ../spice/pd.sp
 .include ../spice/lshift.sp
 
@@ -36,7 +9,7 @@ VPD  vpd  0 {va}              ; the cell's own supply: power is read here
 VDRV vdrv 0 {va}              ; drivers and loads on VDDA
 VDD1 vdd1 0 {vd}              ; 1.2 V side of the loading level shifters
 
-* drivers: source ramps -> inverters of kit devices -> D, CK pins
+* drivers: source ramps -> inverters of kit devices -> D, CK pins (as the rings' buffers)
 VDS  ds  0 PULSE({va} 0 20n 5n 5n 1u 10u)
 VCKS cks 0 PULSE({va} 0 5n 5n 5n 7.5n 25n)
 XDN  d  ds  0    0    sg13_lv_nmos w=0.15u l=0.50u   ; weak, so the pins see ~2 ns edges
@@ -46,7 +19,7 @@ XCP  ck cks vdrv vdrv sg13_lv_pmos w=0.30u l=0.50u
 
 XDUT vpd 0 d ck q qb pd
 
-* loads
+* loads as at the top level: shifters on D, CK and Q, the code buffer, wire
 XLD  vdrv vdd1 0 d  lsd  lshift inv=0   ; SCO range-flag shifter on D
 XLC  vdrv vdd1 0 ck lsc  lshift inv=1   ; clock shifter on CK
 XLQ  vdrv vdd1 0 q  lsq  lshift inv=0   ; code shifter on Q
@@ -61,6 +34,7 @@ XWC  ck 0 cparasitic c=5f
 .ic v(xdut.qm)=0 v(xdut.qmb)={va} v(xdut.qs)=0 v(xdut.qsb)={va}
 .option method=gear reltol=1e-4
 
+* ngspice control: comparisons as gt/lt/le ('>' would redirect output)
 .control
 set num_threads=1
 op
@@ -72,6 +46,7 @@ let vsup = $vs
 let vhalf = vsup/2
 set vh = "$&vhalf"
 echo supply $vs V
+* runs short of their end: a stopped run keeps the measures of the run before
 let sim_failures = 0
 let w_tend = 0
 let w_ok = 0
@@ -100,6 +75,7 @@ let nonoverlap_ok = 0
 let ckb_delay_ns = 0
 
 * ---- timing runs: CK rises at ~5 ns and ~30 ns (source), falls at ~20 ns and ~45 ns
+*      (a 25 ns clock: the flip-flop is static); setup and hold at the pins, worst polarity
 let tcke = 30e-9
 let npol = 0
 let tcqn = vector(2)
@@ -119,6 +95,7 @@ while npol lt 2
   let tds = tcke - 8e-9
   set tdx = "$&tds"
   alter @vds[pulse] = [ $v1 $v2 $tdx 5n 5n 1u 10u ]
+  * largest steps odd (19.37 ps ...): no step lands a hair before a breakpoint
   tran 5p 44n 0 19.37p
   let w_tend = time[length(time)-1]
   if w_tend lt 43.9e-9
@@ -259,6 +236,7 @@ end
 * ---- non-overlap at the falling edges (pins: CK falls at ~20 ns and ~45 ns).  D rises at
 *      ~2 ns and falls at ~27 ns, so the master holds 1 when CK falls at ~20 ns (D high: SM
 *      opens, SS was low) and 0 when it falls at ~45 ns (D low: RM opens, RS was low).
+*      Non-overlap: the slave's gate up through VDDA/2 to the master's gate down through it.
 alter @vds[pulse] = [ $vs 0 0.5n 3n 3n 22n 100n ]
 tran 5p 52n 0 19.37p
 let w_tend = time[length(time)-1]
@@ -298,6 +276,7 @@ destroy all
 *      CK rises at ~20 ns and stays high; D rises near it.  Tighter tolerances here, so the
 *      bisection gets within ~0.1 fs of the metastable offset; clock-to-Q is then taken 1, 0.1
 *      and 0.01 ps before that offset, where it grows by tau*ln(10) a decade.
+*      abstol stays at its default: 1e-15 A stopped runs at breakpoints ('timestep too small').
 option reltol=1e-6 vntol=1e-9
 alter @vcks[pulse] = [ $vs 0 20n 5n 5n 200n 1u ]
 let tcke = 20e-9
@@ -364,7 +343,7 @@ let tcq_meta_ns = 1e9*tcqm[2]
 let n_tau_50ns = (50 - tcq_meta_ns)/tau_ns
 option reltol=1e-4 vntol=1e-6
 
-* ---- power at 400 kHz, Q toggling every cycle (D at 200 kHz between clock edges)
+* ---- power at 400 kHz, Q toggling every cycle, the worst activity (D at 200 kHz between edges)
 alter @vcks[pulse] = [ $vs 0 100n 5n 5n 1.245u 2.5u ]
 alter @vds[pulse] = [ $vs 0 1.35u 5n 5n 2.495u 5u ]
 tran 50p 12.7u 0 0.973n

@@ -1,14 +1,7 @@
-"""Post script of bench/pd_sample.sp: counts the phase detector's sampling errors.
-
-Reads pd_sample.txt in $SIGNOFF_DIR by the names the deck's wrdata gives (time, v(ck), v(d),
-v(q), v(vpd)), through measure.read_wrdata.  A sample is a rising edge of CK at the pin (its
-VDDA/2 crossing); its data level is D's at that instant; it is an error when Q, 50 ns later, is
-not within 10% of VDDA of that level's rail.  A sample whose nearest data edge (D's VDDA/2
-crossing) lies within 1 ns of the clock edge is listed and left out (the row asks for 1 ns or
-more); the bench must still hold, for each data polarity and each side of the edge, a sample
-within 1.0-1.3 ns, or it exits non-zero (its stimulus has drifted).
-Prints errors, samples, skipped, min_offset_ns (the closest data edge of a counted sample).
-"""
+# ==============================================================================================
+# pd_sample_post.py: the phase detector's sampling errors
+# ==============================================================================================
+"""Post script of bench/pd_sample.sp: counts the phase detector's sampling errors."""
 
 import os
 import sys
@@ -20,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
 
 WINDOW = 50e-9      # s: Q is read this long after the clock edge
-MIN_OFF = 1.0e-9    # s: the row's closest data edge
-NEAR = 1.3e-9       # s: each polarity and side needs a sample this close
+MIN_OFF = 1.0e-9    # s: the row's closest data edge; a closer sample is listed and left out
+NEAR = 1.3e-9       # s: each polarity and side needs a sample this close (else the stimulus drifted)
 SAMPLES = 25        # rising clock edges in the deck
 PINS = ("time", "v(ck)", "v(d)", "v(q)", "v(vpd)")   # the deck's wrdata vectors
 

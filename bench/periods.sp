@@ -1,16 +1,6 @@
-* periods: open-loop SCO at three loads and DCO at code 0 and 1, at VDDA 0.8 and 1.0 V
-*
-* cdc_core with the loop open (CODE from a source through 10 kohm, the phase detector's own
-* output on its wire and shifter), the sensor bench model on SENS, the decimator's input pins
-* as the 1.2 V load.  One ring runs while the other is held (its stage-1 node tied to VDDA
-* through 10 kohm), as in the cdc bench's open-loop runs, so that each period is the ring's own,
-* with no pull from the other ring.  For each supply, five records: the SCO alone at 1.0, 1.25
-* and 1.5 pF, the DCO alone at code 0 and code 1.  Each starts from a defined state
-* (start_open.sp: .ic, bias solved by the operating point).  Record length in cycles, not
-* seconds (R2-7): one transient until the running ring has made measure.OPEN_EDGES rising
-* edges (record.ctl); the post script leaves out the first and averages six whole cycles
-* (measure.open_period).  periods_post.py prints supply_shift_pct, the largest shift of the
-* implied mean (T_sco - T_dco0)/(T_dco1 - T_dco0) from 0.8 to 1.0 V at 1.0, 1.25 and 1.5 pF.
+* ==============================================================================================
+* periods.sp: open-loop periods, one ring at a time, two supplies
+* ==============================================================================================
 .include ../spice/bias.sp
 .include ../spice/osc_pair.sp
 .include ../spice/pd.sp
@@ -23,11 +13,12 @@
 VDDA vdda 0 {vs}
 VDDD vddd 0 {vddd}
 VCODE vcode 0 {code*vs}
-RCODE vcode code 10k
+RCODE vcode code 10k   $ loop open: CODE from a source, Q on its wire and shifter
 XDUT vdda vdda vdda vdda vddd 0 sens bs clk sco q code cdc_core
 XSEN sens vdda 0 sensor cs={cs*1p}
 XDIG vddd 0 bs clk sco digital_load
-* the held ring: 10 kohm to VDDA on its stage-1 node, 1e15 ohm (none) on the running one's
+* the held ring: 10 kohm to VDDA on its stage-1 node, 1e15 ohm (none) on the running one's,
+* so each period is the ring's own, with no pull from the other
 RHOLDS sens vdda {hs*10k + (1 - hs)*1e15}
 RHOLDD xdut.xosc.load vdda {hd*10k + (1 - hd)*1e15}
 .include start_open.sp
@@ -46,7 +37,8 @@ compose codev values 0 0 0 0 1
 compose grow values 1.0 1.15 1.1 0.85 1.5
 compose tl08 values 0 0 0 0 0
 let tlong = 2.4u
-* rising edges the running ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more)
+* rising edges the running ring makes: measure.OPEN_EDGES (the first left out, six cycles, one more);
+* a length in cycles, not seconds (R2-7)
 let need = 1 + 6 + 1
 let tlimit = 400u
 foreach v 0.8 1.0

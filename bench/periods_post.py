@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Post script of the periods deck: open-loop periods and the supply shift of the implied mean.
-
-Reads the deck's records from $SIGNOFF_DIR: per_v{supply}_sco_cs{pF}.txt (the SCO running
-alone) and per_v{supply}_dco_code{0|1}.txt (the DCO alone).  Each ring's period is
-measure.open_period's (the record's cycles).  Prints each period, the implied means
-(T_sco - T_dco0)/(T_dco1 - T_dco0) and supply_shift_pct, their largest move from 0.8 to 1.0 V.
-"""
+# ==============================================================================================
+# periods_post.py: open-loop periods and the supply shift
+# ==============================================================================================
+"""Post script of the periods deck: open-loop periods and the supply shift of the implied mean."""
 
 import os
 import re

@@ -1,15 +1,12 @@
 * ==============================================================================================
 * record.ctl: an open-loop record of a computed length
 * ==============================================================================================
-* Included inside a deck's .control.  Set before: need (rising edges each ring must make),
-* tstop (the first length, s), tlimit (s), $rings (the rings' output vectors); v(vdda) saved.
-* One plain transient from t = 0.  A ring short of its edges runs once more from t = 0 for a
-* length scaled by the edges it made; a record still short fails in its post script.
-* Hazard: never stop and resume here.  A resumed transient aborted on one element order of
-* the extracted pair (failure log, "pair_match sample 21").
+* included inside a deck's .control
 let tries = 0
 let done = 0
 while done = 0
+  * one plain transient from t = 0, never stop and resume: a resumed one aborted on one
+  * element order of the extracted pair (failure log, "pair_match sample 21")
   tran 2n $&tstop 0 20n
   let vh = v(vdda)[0]/2
   let emin = need
@@ -25,6 +22,7 @@ while done = 0
   if emin ge need
     let done = 1
   end
+  * one rerun; a record still short fails in its post script
   if tries ge 2
     let done = 1
   end

@@ -1,40 +1,25 @@
-* ring_char: open-loop characterisation of the matched ring pair (osc_pair)
-*
-* Four copies of osc_pair run side by side, each with its own supply source (its VDDA pin
-* current is its power), its own bench reference currents (from a separate source, as the bias
-* block's mirrors would feed them), the sensor bench model on SENS, CODE from a DC source
-* through 10 kohm, and 15 fF on SCO_OUT and CLK for the phase detector and level shifter.
-*     pair  sensor  CODE   gives
-*     A     1.00 pF 0      T_sco(1.00), T_dco0, LOAD window at code 0, Cr plate at code 0
-*     B     1.25 pF 1      T_sco(1.25), T_dco1, LOAD window and clipping at code 1
-*     C     1.50 pF 0      T_sco(1.50), bias-line ripple
-*     E     0.75 pF 0      sensor + pad = Cb: equal nominal loads (mismatch run figure)
-* Start: SENS high and LOAD low (.ic without uic); the operating point settles the bias
-* legs with the rings held, then the transient releases them. Periods are averaged over NCYC
-* rising edges of SCO_OUT and CLK after TSET, when the legs have settled (tau about 7 us).
-* Figures are schematic-level unless the pair is extracted. Power is an open-loop estimate of the
-* locked pair at 1.5 pF, from the pairs' supply powers over the same window: the DCO at code 0
-* draws half of pair E (equal nominal loads), the SCO the rest of A and C, the SCO at 1.25 pF
-* the mean of those, the DCO at code 1 the rest of B; locked at 1.5 pF the DCO is taken as
-* P(code 0) + mean x (P(code 1) - P(code 0)).
+* ==============================================================================================
+* ring_char.sp: open-loop characterisation of the matched ring pair
+* ==============================================================================================
+* four pairs side by side, each with its own supply (power) and reference currents
 .include ../spice/osc_pair.sp
 .include sensor.sp
 
 .param iref=60n rcode=10k
-* Tolerances: the project's [spice] options (chgtol 1e-18, trtol 2) hold single periods to
-* 0.3 ns rms (ff, 0 C, 0.8 V). With ngspice's defaults alone (trap, reltol 1e-3) the slow
-* stage-1 ramps moved single periods by 2.5-4.4 ns rms there, which faked a 5 % FS supply shift.
+* Tolerances: chgtol 1e-18 and trtol 2 held single periods to 0.3 ns rms (ff, 0 C, 0.8 V); with
+* ngspice's defaults alone (trap, reltol 1e-3) the slow stage-1 ramps moved them 2.5-4.4 ns rms
+* there, which faked a 5 % FS supply shift.
 
 VREF vref 0 {vdd}
 * ---- pair A: 1.00 pF, code 0
 VDA vda 0 {vdd}
-ISA vref irsa {iref}
+ISA vref irsa {iref}   $ as the bias block's mirrors would feed them
 IDA vref irda {iref}
 XSENA sensa vda 0 sensor cs=1.00p
 VCA cva 0 0
 RCA cva codea {rcode}
 XA vda 0 irsa irda sensa codea soa clka osc_pair
-XLSA soa  0 cparasitic c=15f
+XLSA soa  0 cparasitic c=15f   $ phase detector and level shifter
 XLCA clka 0 cparasitic c=15f
 * ---- pair B: 1.25 pF, code 1
 VDB vdb 0 {vdd}
@@ -75,7 +60,8 @@ XLCE clke 0 cparasitic c=15f
 
 .control
 set t0 = `date +%s`
-* settling time, cycles averaged, end of the run (room for NCYC+1 periods of 6 us: IREF 35 nA)
+* settling time (the legs' tau about 7 us), cycles averaged, end of the run (room for NCYC+1
+* periods of 6 us: IREF 35 nA)
 let tset = 30u
 let ncyc = 4
 let tstop = 60u
@@ -118,7 +104,9 @@ echo "mean_1p50 = $&mean_1p50"
 echo "conv_ms = $&conv_ms"
 echo "mismatch_pct = $&mismatch_pct"
 
-* ---- power (VDDA pins of the pairs; the reference currents come from VREF), same window
+* ---- power (VDDA pins of the pairs; the reference currents come from VREF), same window: the
+* locked pair at 1.5 pF, open loop; the DCO at code 0 is half of E, the SCO the rest of A and C,
+* the DCO at code 1 the rest of B, the locked DCO P(code 0) + mean x (P(code 1) - P(code 0))
 foreach pr a b c e
   meas tran i_$pr avg i(vd$pr) from=$&tset to=$&tstop
   let p_$pr = -i_$pr*2*vh*1e6

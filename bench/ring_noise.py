@@ -2,12 +2,8 @@
 # ==============================================================================================
 # ring_noise.py: the ring's per-stage noise figures
 # ==============================================================================================
-"""ring_noise bench: `python3 bench/ring_noise.py [--ring PATH]`, through signoff.
-
-Prints bench/noise.py's figures as `name = number` (--ring: another copy of ring.sp, e.g. a
-patched one, in place of spice/ring.sp); exits non-zero when a run fails or a figure is
-missing or not a number.
-"""
+"""ring_noise bench: python3 bench/ring_noise.py [--ring PATH], through signoff; --ring: another
+copy of ring.sp (a patched one) in place of spice/ring.sp."""
 
 import math
 import os

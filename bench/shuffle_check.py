@@ -6,15 +6,6 @@
 
     python3 bench/shuffle_check.py SEED [SEED ...]     pair_match at tt on each shuffled copy
     python3 bench/shuffle_check.py --find FIRST LAST   the first seed whose copy voids a sample
-
-Each copy is build/layout/osc_pair_extracted.spice with its capacitors in the order of a seeded
-shuffle (layout/canonical.py --shuffle), the order that Magic varies from run to run.  Every
-copy runs the osc_pair configuration's pair_match bench at tt (30 seeded samples), against the
-canonical order's run; a sample's figures are the lines `name = value` of its post.log, compared
-as printed.  Prints one line a copy: samples voided, samples printed otherwise, each figure's
-largest difference in units of its last printed digit, and the pair's sigma and mean; exits 1
-if a sample is voided or a figure moves by more than one unit (a value near a rounding boundary
-can print one unit apart on rounding noise alone).
 """
 
 import re
@@ -76,6 +67,8 @@ def run(tag, netlist):
 
 
 def shuffled(seed):
+    # the extracted pair's capacitors in a seeded order (layout/canonical.py --shuffle), the order
+    # that Magic varies from run to run
     path = OUT / f"osc_pair_shuffle{seed}.spice"
     done = subprocess.run([sys.executable, str(ROOT / "layout" / "canonical.py"), str(CANONICAL),
                            str(path), "--shuffle", str(seed)])
@@ -136,6 +129,7 @@ def main(argv):
             got = run(f"s{seed}", shuffled(seed))
             voided, worst, differ = compare(ref, got)
             voided_all += voided
+            # one unit is allowed: a value near a rounding boundary prints one unit apart on noise
             beyond += sum(1 for d in worst.values() if d > 1)
             print(f"shuffle {seed}: voided {voided or '-'}; samples printed otherwise {differ or '-'}; "
                   f"largest difference in last-digit units "

@@ -1,11 +1,6 @@
-* startup: the whole converter from a 10 us supply ramp from zero (uic, no operating point)
-*
-* VDDA and VDDD ramp together from 0 V to their corner values in 10 us; every node starts at
-* 0 V.  The run lasts 105 us, longer than the 100 us limit, so that a reference or a ring that
-* has not started by then shows as such.  startup_post.py prints t_start_us: the time from the
-* start of the ramp until the bias block's supply current (the reference and its two mirrored
-* outputs) is within 10% of its final value (its mean over the last 10 us) and both rings'
-* buffered outputs have made three full-swing cycles (10% to 90% of VDDA and back).
+* ==============================================================================================
+* startup.sp: the whole converter from a 10 us supply ramp
+* ==============================================================================================
 .include ../spice/bias.sp
 .include ../spice/osc_pair.sp
 .include ../spice/pd.sp
@@ -14,6 +9,7 @@
 .include sensor.sp
 .include digital_load.sp
 
+* both supplies ramp from 0 V in 10 us; every node from 0 V (uic)
 VDDA vdda 0 pwl(0 0 10u {vdd})
 VDDD vddd 0 pwl(0 0 10u {vddd})
 Vbias vdda vb_bias 0
@@ -24,6 +20,7 @@ XDIG vddd 0 bs clk sco digital_load
 .control
 set wall0 = `date +%s`
 save time v(vdda) i(vbias) v(xdut.sco_a) v(xdut.clk_a)
+* 105 us, past the 100 us limit: a part that has not started shows as such
 tran 5n 105u 0 20n uic
 rusage time
 set wr_singlescale

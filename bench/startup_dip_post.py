@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""Post script of the startup_dip deck: t_restart_us after two supply dips (R2-8).
-
-Reads dip.txt from $SIGNOFF_DIR.  For each dip of DIPS (its low level, the start of its recovery
-ramp and the end of its window: the next dip's fall or the end of the run), the window from the
-start of the recovery ramp is judged as startup_post judges a power-up: the reference has
-restarted when the bias block's supply current stays within 10% of its final value (its mean
-over the last 10 us of the window), a ring when its buffered output has made three full-swing
-cycles.  t_restart_us is the worse dip's latest part, counted from the start of its recovery
-ramp.  A part that has not restarted by the end of its window gives the window's length
-(105 us, a lower bound longer than the 100 us limit) with a comment saying which; so does a
-reference whose window ends more than 10% below the other window's final current (both end in
-the same running state, so it was still settling).
-"""
+# ==============================================================================================
+# startup_dip_post.py: restart times after two supply dips
+# ==============================================================================================
+"""Post script of the startup_dip deck: t_restart_us after two supply dips (R2-8)."""
 
 import math
 import os

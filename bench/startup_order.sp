@@ -1,11 +1,6 @@
-* startup_order: power-up in either supply order (a crossing, outside CI: `make crossings`)
-*
-* As startup.sp (10 us ramps from 0 V, every node from 0 V, uic), but one supply ramps 20 us
-* after the other: run 1 VDDA first, run 2 VDDD first.  Each run lasts 20 + 105 us.
-* startup_order_post.py prints, for each order, the time from the start of the later ramp until
-* the reference is within 10 % of its final value, both rings have made three full-swing cycles
-* and the three 1.2 V outputs BS, CLK and SCO have made three full-swing cycles at VDDD levels
-* (the level shifters came up in a working state), and t_order_us, the worse order.
+* ==============================================================================================
+* startup_order.sp: power-up in either supply order, a crossing
+* ==============================================================================================
 .include ../spice/bias.sp
 .include ../spice/osc_pair.sp
 .include ../spice/pd.sp
@@ -14,6 +9,7 @@
 .include sensor.sp
 .include digital_load.sp
 
+* one supply ramps 20 us after the other; each run 20 + 105 us, uic from 0 V
 .param ta=0 td=20u
 VDDA vdda 0 pwl(0 0 {ta} 0 {ta+10u} {vdd})
 VDDD vddd 0 pwl(0 0 {td} 0 {td+10u} {vddd})

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Post script of the startup_order deck: power-up in either supply order (a crossing).
-
-Reads order_adfirst.txt (VDDA first) and order_ddfirst.txt (VDDD first) from $SIGNOFF_DIR.  In
-each, from the start of the later supply's ramp (LATER_S), the reference and the rings are
-judged as startup_post judges them, the 1.2 V outputs CLK and SCO must each make three
-full-swing cycles (10 % to 90 % of VDDD and back), and BS one full-swing rise: BS moves only when
-the code does, a few times in ten cycles at slow_cold, so a working BS shifter shows as one full
-swing (three whole BS cycles took 30 us more at slow_cold than the run has).  Prints each part's time and t_order_us, the
-worse order's latest part; a part that never comes gives the window's length, a lower bound.
-"""
+# ==============================================================================================
+# startup_order_post.py: power-up times in either supply order
+# ==============================================================================================
+"""Post script of the startup_order deck: power-up in either supply order (a crossing)."""
 
 import os
 import sys
@@ -28,6 +22,8 @@ def order_times(w, vdd, vddd):
     ts = t[sel]
     times, late, _final = m.start_times(ts, w["i(vbias)"][sel],
                                       {"sco": w["v(xdut.sco_a)"][sel], "dco": w["v(xdut.clk_a)"][sel]}, vdd)
+    # BS moves only with the code, a few times in ten cycles at slow_cold: one full-swing rise shows
+    # a working shifter (three whole BS cycles took 30 us more at slow_cold than the run has)
     for out, cycles in (("bs", 0), ("clk", m.CYCLES), ("sco", m.CYCLES)):
         rises = m.full_swing_rises(ts, w[f"v({out})"][sel], 0.1 * vddd, 0.9 * vddd)
         done = m.cycles_done_time(rises, cycles)

@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-"""Post script of the startup deck: t_start_us from a 10 us supply ramp.
-
-Reads start.txt from $SIGNOFF_DIR.  The reference has started when the bias block's supply
-current stays within 10% of its final value (its mean over the last FINAL_S of the run); a
-ring has started when its buffered output has made three full-swing cycles (below 10% and
-above 90% of VDDA).  t_start_us is the latest of the three times.  If one has not happened by
-the end of the run, the run's length is printed as t_start_us (a lower bound, longer than the
-100 us limit) with a comment saying which part did not start.
-"""
+# ==============================================================================================
+# startup_post.py: start-up time from a supply ramp
+# ==============================================================================================
+"""Post script of the startup deck: t_start_us from a 10 us supply ramp."""
 
 import os
 import sys

@@ -1,20 +1,17 @@
 #!/usr/bin/env python3
-"""Thread-seconds table of a signoff run (R2-4, R2-7): thread time and wall time per bench.
-
-Reads every run folder under build/signoff (or the folders given): a deck's run.log and a command
-bench's command.log.  A deck reports its ngspice thread time by `rusage time` after each analysis
-("Total analysis time (seconds) = X", ngspice's own CPU time of that analysis); a command bench
-prints `thread_s = X` (the CPU time of all the tools it ran: ngspice, Icarus, the flow).  Both print `wall_s = X`.
-Prints one line per configuration, part (main run or a planted fault) and bench: runs, summed
-thread s, summed wall s; then the total thread time.  A run log with no thread time, or with a
-number that does not parse, is an error (exit 1): the table is never partial.
-"""
+# ==============================================================================================
+# thread_table.py: thread and wall time of each bench
+# ==============================================================================================
+"""Thread-seconds table of a signoff run (R2-4, R2-7), never partial: a run log with no thread
+time, or one that does not parse, is an error."""
 
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+# a deck: ngspice's own CPU time of each analysis (`rusage time`); a command bench: thread_s, the
+# CPU time of every tool it ran
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 THREAD = re.compile(r"^thread_s = (\S+)\s*$", re.M)
 WALL = re.compile(r"^wall_s = (\S+)\s*$", re.M)

@@ -1,15 +1,8 @@
-"""Generator of the datasheet's layout pictures: doc/osc_pair_layout.png and doc/pd_layout.png.
-
-    make layout
-    klayout -zz -r doc/layout_png.py [-rd cell=osc_pair|pd]      (both when no cell is given)
-
-Draws the GDS that `make layout` writes (build/layout/CELL.gds) with the kit's KLayout layer
-colours, all levels of the hierarchy and the labels, on a white background.  osc_pair, 900 x
-1050 pixels: the sco's half left of the axis, the dco's right; the bias legs at the top, the
-stage rows (with their MIM units) below, the dco's Cb/Cr array, switch, code buffer and ESD
-replica at the bottom right.  pd, 1400 x 340 pixels: the VSS rail and the NMOS row at the
-bottom, the PMOS row in its well and the VDDA rail at the top, the Metal3 tracks across both.
-"""
+# ==============================================================================================
+# layout_png.py: the datasheet's pictures of the drawn blocks
+# ==============================================================================================
+"""After make layout: klayout -zz -r doc/layout_png.py [-rd cell=osc_pair|pd] (both when no cell
+is given), from build/layout/CELL.gds to doc/CELL_layout.png."""
 
 import os
 

@@ -1,17 +1,9 @@
 #!/usr/bin/env python3
-"""Generator of the datasheet's plots (doc/*.png) from the waveforms and logs of a signoff run.
-
-    python3 doc/plots.py [SPEC_FOLDER [NETLIST]]
-
-SPEC_FOLDER is the `spec` folder of a whole `signoff run` (default build/signoff/bbpll_cdc/spec).
-It reads cdc/CORNER/command.log (means: closed loop, implied by the open-loop periods, and the
-model's over the same window), cdc/tt/closed_c1p25/wave.txt, startup/tt/start.txt and
-model/CORNER/model/words_all.txt (the model bench's words) and match/tt_sample_*/post.log (the
-30 seeded samples), and writes transfer.png, lock_tt.png, startup_tt.png, enob.png and
-mismatch.png.  NETLIST, written into each title, says what ran (default: the ring pair and the
-phase detector extracted, as every whole-circuit bench runs them).
-Needs matplotlib (requirements-docs.txt); CI does not draw plots.
-"""
+# ==============================================================================================
+# plots.py: the datasheet's plots from a signoff run
+# ==============================================================================================
+"""python3 doc/plots.py [SPEC_FOLDER [NETLIST]], SPEC_FOLDER a whole run's (default
+build/signoff/bbpll_cdc/spec); needs matplotlib (requirements-docs.txt): CI draws no plots."""
 
 import re
 import sys
@@ -28,7 +20,7 @@ from cdc_bench import CS_PF, tag  # noqa: E402  (the cdc bench's sensor values a
 OUT = Path(__file__).resolve().parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIG = (6.0, 3.6)
-NETLIST = "pair and pd extracted"
+NETLIST = "pair and pd extracted"   # in each title: what ran (as every whole-circuit bench)
 
 
 def figures(log):

@@ -1,7 +1,8 @@
-# config.mk: the sinc2 decimator through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2, the
-# 1.2 V cells).  Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG (flow/run.py); every path is
-# absolute from this file's folder, so the flow runs from any work folder.
-# (Comments stand above their lines: make keeps the blanks before a trailing '#' in the value.)
+# ==============================================================================================
+# config.mk: the sinc2 decimator in the kit's stock OpenROAD flow
+# ==============================================================================================
+# comments stand above their lines: make keeps the blanks before a trailing '#' in the value
+# every path absolute from this file's folder, so that the flow runs from any work folder
 SINC2_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 SINC2_ROOT := $(abspath $(SINC2_FLOW)/..)
 

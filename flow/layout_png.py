@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""flow/layout_png.py: a PNG of the routed sinc2 from the flow's final GDS, by KLayout in batch.
-
-    $PYTHON_EXE flow/layout_png.py [WORK [PNG [PIXELS]]]
-
-Reads WORK/results/ihp-sg13g2/sinc2/base/6_final.gds (WORK: the flow's work folder, default
-build/flow) with the platform's layer colours and writes PNG (default WORK/sinc2_layout.png),
-PIXELS square (default 1600; the datasheet's is 600), white ground, every level of the hierarchy.  Needs
-KLayout's Python module (klayout.lay), which $PYTHON_EXE of the flow's install carries.
-"""
+# ==============================================================================================
+# layout_png.py: a PNG of the routed sinc2
+# ==============================================================================================
+"""A PNG of the routed sinc2 from the flow's final GDS, by KLayout in batch: run by the flow's
+$PYTHON_EXE (it carries klayout.lay), flow/layout_png.py [WORK [PNG [PIXELS]]]."""
 import os
 import sys
 
@@ -34,7 +30,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
     png = os.path.abspath(sys.argv[2]) if len(sys.argv) > 2 else os.path.join(work, "sinc2_layout.png")
-    px = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
+    px = int(sys.argv[3]) if len(sys.argv) > 3 else 1600     # square; the datasheet's is 600
     view.save_image_with_options(png, px, px, 0, 0, 0, db.DBox(), False)
     print(f"layout_png: {png}")
     return 0

@@ -1,20 +1,9 @@
 #!/usr/bin/env python3
-"""flow/run.py: the sinc2 decimator through the kit's stock OpenROAD flow, synthesis to the final
-report, on one thread; prints what the flow's own logs and metrics say.
-
-    python3 flow/run.py            # from the project's root; work folder $SIGNOFF_DIR, else build/flow
-
-Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=<work> finish` in the
-work folder (anything the flow writes beside its four folders lands there too), then prints
-    route_violations = N   the detailed router's last count (logs: 5_2_route.log)
-    setup_slack_ns = X     worst setup slack (recovery too) of the final report over the slow and
-                           fast corners (reports: 6_corner_slack.rpt, flow/corner_slack.tcl)
-    hold_slack_ns = X      worst hold slack (removal too), likewise
-    thread_s = X           CPU time (user + system) of make and everything it waited for
-    wall_s = X
-The 5 % derate is the SDC's own (set_timing_derate -early 0.95 / -late 1.05, flow/sinc2.sdc).
-Exits non-zero, saying why, when a step fails or a figure can't be read.
-"""
+# ==============================================================================================
+# run.py: the sinc2 decimator through the kit's stock OpenROAD flow
+# ==============================================================================================
+"""flow bench: python3 flow/run.py from the project's root; work folder $SIGNOFF_DIR, else
+build/flow."""
 import json
 import os
 import re
@@ -114,6 +103,7 @@ def read_figures(work):
         except json.JSONDecodeError as e:
             raise FlowError(f"{metrics_file}: {e}") from e
     figures = {"route_violations": violations}
+    # setup with recovery, hold with removal (the asynchronous path group)
     for check in ("setup", "hold"):
         worst = worst_slack(slacks, check)
         check_against_metric(worst, metrics, check)
@@ -146,6 +136,7 @@ def run_flow(work):
     with open(log_path, "w") as log:
         log.write(" ".join(cmd) + "\n")
         log.flush()
+        # in the work folder: anything the flow writes beside its four folders lands there too
         child = subprocess.Popen(cmd, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)

@@ -1,7 +1,7 @@
-# sinc2.sdc: constraints of the sinc2 decimator in the kit's stock OpenROAD flow (flow/config.mk).
-# Clocks: clk (the converter's 1.2 V CLK, one rise per DCO cycle) and sco (the SCO's 1.2 V copy),
-# asynchronous; bs and rst_n come with clk, the outputs go to the chip's logic on clk.
-# Units: ns and pF (the kit's Liberty).
+# ==============================================================================================
+# sinc2.sdc: constraints of the sinc2 decimator in the stock flow
+# ==============================================================================================
+# ns and pF (the kit's Liberty)
 
 current_design sinc2
 

@@ -2,18 +2,10 @@
 # ==============================================================================================
 # canonical.py: an extracted netlist in one canonical order
 # ==============================================================================================
-"""Rewrite an extracted SPICE netlist so that every run gives the same file (R3-1).
+"""One order of an extracted netlist for every run (R3-1).
 
     python3 layout/canonical.py IN OUT               one canonical order
     python3 layout/canonical.py IN OUT --shuffle N   the same elements, order shuffled by seed N
-
-Magic's ext2spice writes the capacitors of a cell in another order on each run, and ngspice's
-sums then round differently.  Within each subcircuit, the elements Magic wrote (every line up to
-the first one the project appended after them, from the line `* appended` on) are sorted: devices
-(X) by their text, capacitors (C) with their two nets in name order, by nets and value, and both
-renumbered from 0.  The appended lines (the kit's ESD cells) keep their place.  --shuffle writes
-the canonical capacitors in a seeded random order with their canonical names (the devices stay
-in order, so each keeps its mismatch draw): only the order that Magic varies differs.
 """
 
 import random
@@ -21,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+# Magic writes a cell's capacitors in another order each run, and ngspice's sums then round
+# differently; the lines from this one on (the kit's ESD cells) keep their place
 APPENDED = "* appended"
 
 
@@ -58,6 +52,8 @@ def _value(word):
 
 
 def _body(elements, shuffle):
+    # devices by their text, capacitors by their nets (in name order) and value, both renumbered
+    # from 0; a shuffle moves only the capacitors (each device keeps its mismatch draw)
     devices = sorted(e for k, e in elements if k == "X")
     caps = sorted((e for k, e in elements if k == "C"), key=lambda e: (e[0], e[1], _value(e[2]), e[3]))
     caps = [f"C{n} {a} {b} {v}{note}" for n, (a, b, v, note) in enumerate(caps)]

@@ -1,17 +1,9 @@
 #!/usr/bin/env python3
+# ==============================================================================================
+# couplings.py: wiring of the extracted ring pair, ring to ring
+# ==============================================================================================
 """Wiring of every ring node of the extracted osc_pair, both rings side by side, and the
-ring-to-ring couplings.
-
-    python3 layout/couplings.py [NETLIST] [--top N]
-
-NETLIST is the extracted osc_pair (default build/layout/osc_pair_extracted.spice, written by
-`make layout`; build/extracted/osc_pair.spice from `signoff extract` has the same names).  Inner
-nets carry the flattened schematic's names (xs_xr_n3 is the sco's N3, xd_xr_n3 the dco's); the
-ports and LOAD keep theirs.  A node's wiring is the sum of every extracted capacitor on it, to the
-rails and to every other net.  Prints one row a node (sco, dco, difference), the dco-only nodes
-(CRB apart from its coupling to LOAD, which lies parallel to Cr), the ring-to-ring couplings,
-largest first, and their sum.
-"""
+ring-to-ring couplings."""
 
 import argparse
 import re
@@ -19,6 +11,7 @@ import sys
 from collections import Counter, defaultdict
 from pathlib import Path
 
+# inner nets by the flattened schematic's names (xs_xr_n3 the sco's N3, xd_xr_n3 the dco's)
 SCO = {"sens", "iref_s", "sco_out"}
 DCO = {"load", "iref_d", "clk", "code"}
 TWIN = {"sens": "load", "iref_s": "iref_d", "sco_out": "clk"}  # sco port -> dco port
@@ -69,6 +62,7 @@ def order(name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    # signoff extract's build/extracted/osc_pair.spice has the same names
     parser.add_argument("netlist", nargs="?", default="build/layout/osc_pair_extracted.spice")
     parser.add_argument("--top", type=int, default=10)
     args = parser.parse_args()

@@ -1,21 +1,6 @@
-# osc_pair: layout of the matched SCO/DCO ring pair of the BBPLL CDC (IHP SG13G2, sg13_lv).
-# Ports: VDDA VSS IREF_S IREF_D SENS CODE SCO_OUT CLK, and the label LOAD (the dco's stage-1 node).
-# Draws spice/osc_pair.sp with the kit's Magic generators.  The SCO (x < 0) and the DCO (x > 0) are
-# mirror images about the axis x = 0: one list of rows and wires, drawn once for each ring with x
-# mirrored.  Each stage is a row holding its four devices of both rings (NS NI | PI PS outwards
-# from the axis), so that its output node stays between NI and PI; the rest-of-ring MIM units lie
-# above their stages; the bias legs sit above the stages; the dco's Cb/Cr array, Cr switch, code
-# buffer and ESD replica below the dco's half.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         layout/osc_pair.tcl            (writes $env(OSC_PAIR_GDS), default build/layout/osc_pair.gds)
-#
-# Layers: device terminals and straps on Metal1 (0.28 um high, 0.21 um above a row's active edge);
-# gate lanes on Metal2 (0.34 um below it); vertical trunks on Metal3 (ring nodes in three slots
-# between NI and PI, IREF over NS, VBP over PS); Metal4 for SENS/LOAD and the legs' VBP link;
-# Metal5 and TopMetal1 are the MIM plates.  All coordinates are in um, on a 5 nm grid; a row's
-# "u" is the distance from the axis (outwards), mirrored to x = -u for the sco.
-# The end of the script also writes the project's extracted netlist (signoff/osc_pair.toml).
+# ==============================================================================================
+# osc_pair.tcl: Magic layout of the matched SCO/DCO ring pair
+# ==============================================================================================
 
 # ==== nets ====================================================================================
 # Each ring's devices: {D G S} (MOS) or {top bottom} (MIM), in the ring's own names (ring.sp).
@@ -71,7 +56,8 @@ proc net {r name} {
 }
 
 # ==== drawing primitives =====================================================================
-# SIDE is the ring being drawn (s or d); X maps a distance u from the axis to x.
+# SIDE is the ring being drawn (s or d); X maps a distance u from the axis to x: the SCO at
+# x = -u mirrors the DCO about x = 0.  um, on a 5 nm grid.
 set SIDE d
 proc X {u} {global SIDE; expr {$SIDE eq "s" ? -$u : $u}}
 proc N {name} {global SIDE; net $SIDE $name}
@@ -167,7 +153,8 @@ proc link {a b n} {
     v $n metal2 $u1 $y1 $y2
 }
 proc term {name end} {
-    # {net u y} of a device's inner end, outer end or gate (y: its strap or its gate via)
+    # {net u y} of a device's inner end, outer end or gate (y: its Metal1 strap, 0.21 above the
+    # row's active edge, or its Metal2 gate lane, 0.34 below it)
     global SIDE T
     lassign [dict get $T $SIDE,$name] ni ui ng ug no uo base
     switch $end {
@@ -216,7 +203,10 @@ proc gtap {name u} {
 }
 
 # ==== the rings' stages =======================================================================
-# One row a stage, bottom to top (order chosen so that no ring node spans more than three rows).
+# One row a stage, bottom to top (order chosen so that no ring node spans more than three rows),
+# its four devices of both rings, so that its output node stays between NI and PI.
+# Metal3 trunks (ring nodes in the slots, IREF over NS, VBP over PS); Metal4 for SENS/LOAD and
+# the legs' VBP link; Metal5 and TopMetal1 are the MIM plates.
 # Columns, outwards from the axis: NS (edge at 0.75), NI (outer edge at J1), the gap with the
 # three trunk slots A B C, PI (edge at J2), PS (edge at 28.41); VSS spine on the axis, VDDA spine
 # (well tie) at 40.4.  A row may have an upper sub-row in NI and PI: {device u-offset base-offset}.

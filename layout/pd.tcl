@@ -1,19 +1,7 @@
-# pd: layout of the phase detector of the BBPLL CDC (IHP SG13G2, sg13_lv): spice/pd.sp.
-# Ports: VDDA VSS D CK Q QB; the latch nets QM QMB QS QSB (and every inner net) labelled too.
-# One compact cell of twelve gates in a row, each an NMOS stack over a VSS rail and a PMOS stack
-# under a VDDA rail, sharing diffusion inside a stack; gates joined by poly across a channel.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         layout/pd.tcl                  (writes $env(PD_GDS), default build/layout/pd.gds)
-#
-# Rows: NMOS actives hang from y = 0, PMOS actives stand on y = H; between them a channel holds
-# the poly columns that join each gate's NMOS and PMOS, one poly contact per input (row YV) and
-# each output's Metal1 (NMOS drain up to the PMOS drain, a jog at YO in a NAND).  Inter-gate nets:
-# a Via1 on each input pad or output at YV, a vertical Metal2 stub to a horizontal Metal3 track;
-# the latch nets and CKB take the tracks nearest the pads, CK the one over the VSS rail.  Ptap under the VSS rail, ntap in the
-# PMOS well under the VDDA rail.  Devices from the kit's generator (no gate heads, no vias); the
-# cell is flattened before it is written, so that shared source/drain contacts merge.
-# Units: um, 5 nm grid.  Procs are pd_* (no clash with Magic's commands).
+# ==============================================================================================
+# pd.tcl: Magic layout of the phase detector
+# ==============================================================================================
+# procs are pd_* (no clash with Magic's commands)
 
 # ==== the circuit, left to right ============================================================
 # {type name in(s) out wn wp}: inv {in} out wn wp; nand {A B} out inner wn wpA wpB LnB LpB.
@@ -39,6 +27,8 @@ set PRIORITY {QM QMB QS QSB CKB SM RM SS RS DB D CK}
 set PORTS {VDDA VSS D CK Q QB}
 
 # ==== geometry ================================================================================
+# um, 5 nm grid.  NMOS actives hang from y = 0, PMOS actives stand on y = H; the channel between
+# holds each gate's poly column, its input pads (row YV) and its output's Metal1.
 set H   0.95        ;# PMOS actives' bottom (NMOS tops at 0): NW.c/NW.d 0.31 each, pads, jog
 set YV  0.27        ;# input pads and output vias: 0.12 above the NMOS actives (Gat.d, Cnt.e)
 set YO  0.71        ;# a NAND's output jog: 0.18 over the pads, 0.21 under the PMOS contacts
@@ -74,7 +64,8 @@ proc pd_pad {x y} {
     pd_r polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
-# ---- devices from the kit's generator, one cell per size (made before the layout is opened)
+# ---- devices from the kit's generator, one cell per size (made before the layout is opened);
+# no gate heads, no vias: the cell is flattened, so shared source/drain contacts merge
 array set CELL {}
 proc pd_cell {model w l} {
     global CELL
@@ -287,6 +278,7 @@ proc pd_draw {} {
     }
     return [list $x1 $x2]
 }
+# every net labelled (start states name QM QMB QS QSB); the ports made ports
 proc pd_labels {} {
     global LABEL PORTS
     dict for {n p} $LABEL {

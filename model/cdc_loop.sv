@@ -1,36 +1,16 @@
-// cdc_loop: real-number model of the converter's loop, for the chip's simulations and the
-// model bench.
-// Ports: cs (sensor capacitance, F), run (analog supply present: the rings run while high) ->
-//        bs (bitstream = code), clk (the 1.2 V clock: the inverted DCO), sco (the SCO's copy).
-// Two rings, each a period generator with T = T0 + K*C; the phase detector samples the SCO at
-// each DCO rising edge and its output is the code of the next DCO period.  Locked, the DCO's
-// rising edges sit at the SCO's falling edges and mean(code) = (cs - CB) / CR.
-//
-//   T_sco[n] = (T0 + K*cs) / (1 + MIS) * (1 + y_sco[n]) + SIG_W * w_sco[n]
-//   T_dco[n] = (T0 + K*(CB + code[n]*CR)) * (1 + y_dco[n]) + SIG_W * w_dco[n]
-//   code[n]  = sco(t_dco[n])                    (code[0] = CODE0)
-//   y[n]     = own flicker + common term, per ring and drawn apart for the two rings:
-//     own flicker  S(f) = B_OWN / f                                    (the stages' own devices)
-//     common term  S(f) = (A_COM + B_COM / f) / (1 + (f / F_POLE)^2)  (the ring's legs and the
-//                  bias output device that feeds it: every stage of that ring alike)
-//   w[n] ~ N(0, 1): the stages' own white noise, as period jitter.
-// Each 1/f term is a sum of first-order (Lorentzian) terms, two poles a decade from F_MIN (the
-// record's length) up to the period's Nyquist rate (the common term: up to F_POLE), each of
-// variance B * ln(sqrt 10); the common white floor is the legs' first-order low pass, taken as
-// its mean over each period.  CB and CR are the DCO's two loads in the sensor's farads (the
-// rings are one cell); MIS moves the SCO alone (the rings' mismatch, for the chip's
-// simulations).  Every parameter comes from block simulations (bench/model_bench.py).  The
-// rings stop when run falls (looked at once a period: a shorter dip is not seen) and start again
-// from PHASE0 and CODE0 when it rises.
+// =============================================================================================
+// cdc_loop.sv: real-number model of the converter's loop
+// =============================================================================================
 `timescale 1ns / 1fs
 `default_nettype none
 
+// parameters from block simulations (bench/model_bench.py)
 module cdc_loop #(
   parameter real    T0      = 1.0e-6,   // s: period at zero stage-1 load
   parameter real    K       = 1.0e6,    // s/F: period per farad on stage 1
-  parameter real    CB      = 1.0e-12,  // F: the DCO's load at code 0
+  parameter real    CB      = 1.0e-12,  // F: the DCO's load at code 0, in the sensor's farads
   parameter real    CR      = 1.1e-12,  // F: the DCO's load that code 1 adds
-  parameter real    MIS     = 0.0,      // (f_sco - f_dco) / f_dco at equal loads
+  parameter real    MIS     = 0.0,      // (f_sco - f_dco) / f_dco at equal loads: the SCO alone
   parameter real    DUTY    = 0.5,      // share of the SCO's period with sco high
   parameter real    SIG_W   = 0.0,      // s: white period jitter per period, each ring
   parameter real    B_OWN   = 0.0,      // own flicker: S(f) = B_OWN / f, relative, each ring
@@ -43,12 +23,22 @@ module cdc_loop #(
   parameter bit     CODE0   = 1'b0,     // code of the first DCO period
   parameter real    TCQ     = 5.0e-9    // s: the phase detector's clock to output
 ) (
-  input  real  cs,
-  input  wire  run,
-  output logic bs,
-  output logic clk,
-  output logic sco
+  input  real  cs,                        // F: sensor capacitance
+  input  wire  run,                       // analog supply present: the rings run
+  output logic bs,                        // bitstream = code
+  output logic clk,                       // the 1.2 V clock: the inverted DCO
+  output logic sco                        // the SCO's copy
 );
+  // T_sco[n] = (T0 + K*cs) / (1 + MIS) * (1 + y_sco[n]) + SIG_W * w_sco[n]
+  // T_dco[n] = (T0 + K*(CB + code[n]*CR)) * (1 + y_dco[n]) + SIG_W * w_dco[n]
+  // code[n]  = sco(t_dco[n])                    (code[0] = CODE0)
+  // y[n]     = own flicker + common term, per ring and drawn apart for the two rings:
+  //   own flicker  S(f) = B_OWN / f                                    (the stages' own devices)
+  //   common term  S(f) = (A_COM + B_COM / f) / (1 + (f / F_POLE)^2)  (the ring's legs and the
+  //                bias output device that feeds it: every stage of that ring alike)
+  // w[n] ~ N(0, 1): the stages' own white noise, as period jitter.
+  // Locked, the DCO's rising edges sit at the SCO's falling edges: mean(code) = (cs - CB) / CR.
+
   // one noise source a ring, drawn apart (module cdc_ring_noise, below)
   cdc_ring_noise #(.T_NOM(T0 + K * (CB + 0.5 * CR)), .B_OWN(B_OWN), .A_COM(A_COM), .B_COM(B_COM),
                    .F_POLE(F_POLE), .F_MIN(F_MIN), .SIG_W(SIG_W), .SEED(SEED))        ns_s ();
@@ -68,7 +58,7 @@ module cdc_loop #(
       #((PHASE0 - DUTY * t_s) * 1e9) sco = 1'b1;
       #(DUTY * t_s * 1e9) sco = 1'b0;
     end
-    while (run === 1'b1) begin
+    while (run === 1'b1) begin               // looked at once a period: a shorter dip is not seen
       t_s = (T0 + K * cs) / (1.0 + MIS);
       t_s = ns_s.period(t_s);
       #((1.0 - DUTY) * t_s * 1e9) sco = 1'b1;
@@ -103,6 +93,10 @@ endmodule
 
 // cdc_ring_noise: one ring's noise.  period(t) returns the noisy length of a period whose
 // noiseless length is t: t * (1 + y) + SIG_W * w, y the ring's own flicker plus its common term.
+// Each 1/f term is a sum of first-order (Lorentzian) terms, two poles a decade from F_MIN (the
+// record's length) up to the period's Nyquist rate (the common term: up to F_POLE), each of
+// variance B * ln(sqrt 10); the common white floor is the legs' first-order low pass, taken as
+// its mean over each period.
 module cdc_ring_noise #(
   parameter real    T_NOM  = 2.5e-6,   // s: a typical period (sets the highest pole)
   parameter real    B_OWN  = 0.0,

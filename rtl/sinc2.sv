@@ -1,18 +1,13 @@
-// sinc2: the converter's decimator, on the chip's 1.2 V logic.
-// Ports: clk (the converter's 1.2 V CLK, one rise per DCO cycle), rst_n (asynchronous, active
-//        low), bs (bitstream, taken on clk's rising edge), sco (the SCO's 1.2 V copy) ->
-//        word[18:0], valid, locked.
-// Two wrap-around integrators on clk, decimation by 512, two combs: each word is 512^2 times the
-// triangle-weighted mean of the last 1023 bits.  valid rises with the third word after reset
-// (word 1 is half a triangle, word 2 holds start-up cycles: DR-8).  A Gray counter on sco,
-// synchronised into clk, counts SCO edges per word; locked = 512 +- 2 of them (DR-7).
+// =============================================================================================
+// sinc2.sv: the converter's sinc2 decimator, on the 1.2 V logic
+// =============================================================================================
 `default_nettype none
 
 module sinc2 #(
   parameter int R     = 512,   // decimation ratio: one word per R clk cycles
   parameter int W     = 19,    // word and integrator width: R^2 = 2^18 needs 19 bits
   parameter int GW    = 12,    // SCO Gray counter width: > 2 * (R + slack), wraps safely
-  parameter int SLACK = 2      // locked: SCO edges per word within R +- SLACK
+  parameter int SLACK = 2      // locked: SCO edges per word within R +- SLACK (DR-7)
 ) (
   input  wire          clk,
   input  wire          rst_n,
@@ -50,6 +45,7 @@ module sinc2 #(
   wire dump = (phase == CW'(R - 1));
 
   // ---- combs at the low rate: delay one word each ----
+  // a word: R^2 x the triangle-weighted mean of the last 2R - 1 bits
   logic [W-1:0] int2_d, comb1_d;
   wire  [W-1:0] comb1_n = int2 - int2_d;
   wire  [W-1:0] comb2_n = comb1_n - comb1_d;

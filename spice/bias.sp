@@ -1,10 +1,6 @@
-* bias: PTAT current reference of the BBPLL CDC, one mirrored output per ring.
-* Ports: VDDA VSS IREF_S IREF_D (PMOS outputs, about 60 nA each at tt into each ring's legs)
-* A weak-inversion beta multiplier (PMOS 1:8 pair on rhigh, NMOS self-cascode mirror), a full-current
-* output leg, a start-up injector and a supply-dip latch.  Derivations, corners: the datasheet (bias).
-* Only MPS and MPD differ between the rings: they carry the matching area.  The core's devices
-* move both rings' currents alike, which cancels in the converter's ratio, so they are sized for
-* their function alone.  Every MOS is in the kit's range; longer devices are series units.
+* ==============================================================================================
+* bias.sp: PTAT current reference, one mirrored output per ring
+* ==============================================================================================
 .subckt bias VDDA VSS IREF_S IREF_D
 * -- core ----------------------------------------------------------------------------------------
 XMP1    VBP    VBP  VDDA VDDA sg13_lv_pmos w=4u    l=10u         $ unit diode: W/L 0.4, low off-state leak
@@ -21,15 +17,15 @@ XWN     VN     VSS  cparasitic c=5f                              $ wire estimate
 * -- output leg and outputs, all at I ------------------------------------------------------------
 XMN3T   VPO    VN   N3M  VSS  sg13_lv_nmos w=8u    l=10u ng=2    $ output leg, top: shields the bottom from VPO
 XMN3B   N3M    VN   VSS  VSS  sg13_lv_nmos w=0.25u l=10u         $ output leg, bottom: copy of MN1B, I
-XMPO1   PO1    VPO  VDDA VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ output diode: the outputs' very units (6 in
-XMPO2   PO2    VPO  PO1  VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ series, W/L 0.1), so that the mirror ratio
-XMPO3   PO3    VPO  PO2  VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ is 1 in geometry too (one 1u/10u device
-XMPO4   PO4    VPO  PO3  VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ of equal W/L gave 54 nA, not 60)
+XMPO1   PO1    VPO  VDDA VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ output diode: the outputs' units, ratio 1
+XMPO2   PO2    VPO  PO1  VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ in geometry (one 1u/10u of equal W/L: 54 nA)
+XMPO3   PO3    VPO  PO2  VDDA sg13_lv_pmos w=6u    l=10u ng=2
+XMPO4   PO4    VPO  PO3  VDDA sg13_lv_pmos w=6u    l=10u ng=2
 XMPO5   PO5    VPO  PO4  VDDA sg13_lv_pmos w=6u    l=10u ng=2
 XMPO6   VPO    VPO  PO5  VDDA sg13_lv_pmos w=6u    l=10u ng=2
-XMPS1   PS1    VPO  VDDA VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ SCO output: 6 units in series, W/L 0.1,
-XMPS2   PS2    VPO  PS1  VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ 360 um2: its mismatch and noise are the
-XMPS3   PS3    VPO  PS2  VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ bias's only ones that differ between rings
+XMPS1   PS1    VPO  VDDA VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ SCO output: 6 in series, W/L 0.1, 360 um2
+XMPS2   PS2    VPO  PS1  VDDA sg13_lv_pmos w=6u    l=10u ng=2    $ the bias's only devices that differ by ring
+XMPS3   PS3    VPO  PS2  VDDA sg13_lv_pmos w=6u    l=10u ng=2
 XMPS4   PS4    VPO  PS3  VDDA sg13_lv_pmos w=6u    l=10u ng=2
 XMPS5   PS5    VPO  PS4  VDDA sg13_lv_pmos w=6u    l=10u ng=2
 XMPS6   IREF_S VPO  PS5  VDDA sg13_lv_pmos w=6u    l=10u ng=2

@@ -1,10 +1,7 @@
-* dco: digitally controlled oscillator of the BBPLL CDC.
-* Ports: VDDA VSS IREF (from the bias block's IREF_D) CODE (1 = Cr in, slower) LOAD (stage 1's
-*        node, brought out so that start state and probes name it at the pair's level) CLK
-* The matched ring (ring.sp) with LOAD as its stage-1 node, loaded by a replica of the pad's ESD
-* pair, the base MIM Cb and the reference MIM Cr whose bottom plate CRB a switch ties to VSS at
-* CODE = 1.  The code moves right after CLK rises, while LOAD rests at VSS (datasheet: windows).
-* Include starved_inv.sp and ring.sp first.
+* ==============================================================================================
+* dco.sp: digitally controlled oscillator, the ring with switched Cr
+* ==============================================================================================
+* include starved_inv.sp and ring.sp first
 .subckt dco VDDA VSS IREF CODE LOAD CLK
 XR    VDDA VSS  IREF LOAD CLK ring
 XEP   VDDA LOAD VSS  diodevdd_2kv                      $ replica of the sensor pad's ESD pair
@@ -18,8 +15,8 @@ XCB6  LOAD VSS  cap_cmim w=8.6u l=8.6u
 XCB7  LOAD VSS  cap_cmim w=8.6u l=8.6u
 XCB8  LOAD VSS  cap_cmim w=8.6u l=8.6u
 XCB9  LOAD VSS  cap_cmim w=8.6u l=8.6u
-XCR1  LOAD CRB  cap_cmim w=8.6u l=8.6u                 $ Cr: 10 units = 1.11 pF, a ratio of counts to Cb
-XCR2  LOAD CRB  cap_cmim w=8.6u l=8.6u
+XCR1  LOAD CRB  cap_cmim w=8.6u l=8.6u                 $ Cr: 10 units = 1.11 pF, in at CODE = 1
+XCR2  LOAD CRB  cap_cmim w=8.6u l=8.6u                 $ a ratio of counts to Cb
 XCR3  LOAD CRB  cap_cmim w=8.6u l=8.6u
 XCR4  LOAD CRB  cap_cmim w=8.6u l=8.6u
 XCR5  LOAD CRB  cap_cmim w=8.6u l=8.6u

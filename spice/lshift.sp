@@ -1,11 +1,10 @@
-* lshift: VDDA (0.8-1.0 V) to VDDD (1.08-1.32 V) level shifter of the BBPLL CDC.
-* Ports: VDDA VDDD VSS IN OUT; parameter inv: 0 (default) OUT follows IN, 1 OUT is its inverse.
-* Cross-coupled PMOS loads on VDDD, NMOS pull-downs on IN and its VDDA inverse, an output inverter;
-* no static path.  inv only swaps which pull-down sees IN (ngspice .if, as the kit's rfmode), so
-* this file must reach ngspice as written (signoff: [[cell]] netlist).  Sizing: the datasheet.
+* ==============================================================================================
+* lshift.sp: VDDA to VDDD level shifter, optionally inverting
+* ==============================================================================================
 .subckt lshift VDDA VDDD VSS IN OUT inv=0
 XMAN  inb  IN   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   ; IN's inverse: drives one pull-down gate
 XMAP  inb  IN   VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
+* .if on inv, as the kit's rfmode: this file must reach ngspice as written
 .if (inv == 0)
 XMDX  x    IN   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u   ; pull-downs: 9x the PMOS they fight at
 XMDY  y    inb  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u   ; VDDA 0.8 V against VDDD 1.32 V, ss 0 C

@@ -1,11 +1,6 @@
-* pd: phase detector of the BBPLL CDC; a static master-slave D flip-flop on the rising edge of CK.
-* Ports: VDDA VSS D (SCO_OUT) CK (the DCO clock) Q (CODE) QB (spare complement)
-* Two NAND set-reset latches, each opened by two NAND gates, no transmission gate; the master is
-* open while CK is low (its gates take CKB, one inverter later), the slave while CK is high, so the
-* slave shuts before the master opens as CK falls.  Start state by name: QM, QMB, QS, QSB.
-*   CKB = not CK, DB = not D;  SM = nand(D, CKB), RM = nand(DB, CKB), QM = nand(SM, QMB), QMB = nand(RM, QM)
-*   SS = nand(QM, CK), RS = nand(QMB, CK), QS = nand(SS, QSB), QSB = nand(RS, QS);  Q = not QSB, QB = not QS
-* Sizing, timing and metastability: the datasheet (pd).
+* ==============================================================================================
+* pd.sp: phase detector, static master-slave flip-flop on CK's rise
+* ==============================================================================================
 .subckt pd VDDA VSS D CK Q QB
 * --- inner clock and data inverse
 XCKN  CKB CK   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u   ; CKB: the master's two gates

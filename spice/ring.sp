@@ -1,13 +1,11 @@
-* ring: the matched current-starved ring of the BBPLL CDC, used once by sco and once by dco.
-* Ports: VDDA VSS IREF (reference current sunk here, about 60 nA at tt) N1 (stage 1's loaded
-*        output: SENS in the sco, LOAD in the dco) OUT (squared output, from N3)
-* Five starved stages on the ring's own bias legs; stage 1 ramps N1, the load-dependent part
-* of the period (T = T0 + K*C); a rail finisher holds N1 at its rail once stage 2 has tripped.
-* Sizes, weights and their derivations: the datasheet (ring).  Include starved_inv.sp first.
+* ==============================================================================================
+* ring.sp: the matched current-starved ring oscillator
+* ==============================================================================================
+* include starved_inv.sp first
 .subckt ring VDDA VSS IREF N1 OUT
 * ---- bias legs (DR-6: each ring its own): IREF -> NMOS diode; mirror leg -> PMOS diode -> VBP
 XND1  IREF IREF ND1  VSS  sg13_lv_nmos w=1.25u l=10u   $ NMOS diode, 12 in series: W/L 1/96, gm/I 10/V
-XND2  ND1  IREF ND2  VSS  sg13_lv_nmos w=1.25u l=10u   $ ... weight 1 in the period: 150 um2 in all
+XND2  ND1  IREF ND2  VSS  sg13_lv_nmos w=1.25u l=10u   $ weight 1 in the period, 150 um2 in all
 XND3  ND2  IREF ND3  VSS  sg13_lv_nmos w=1.25u l=10u
 XND4  ND3  IREF ND4  VSS  sg13_lv_nmos w=1.25u l=10u
 XND5  ND4  IREF ND5  VSS  sg13_lv_nmos w=1.25u l=10u
@@ -18,8 +16,8 @@ XND9  ND8  IREF ND9  VSS  sg13_lv_nmos w=1.25u l=10u
 XND10 ND9  IREF ND10 VSS  sg13_lv_nmos w=1.25u l=10u
 XND11 ND10 IREF ND11 VSS  sg13_lv_nmos w=1.25u l=10u
 XND12 ND11 IREF VSS  VSS  sg13_lv_nmos w=1.25u l=10u
-XNL1  VBP  IREF NL1  VSS  sg13_lv_nmos w=1.25u l=10u   $ mirror leg: the diode's twin, 1:1, interleaved
-XNL2  NL1  IREF NL2  VSS  sg13_lv_nmos w=1.25u l=10u   $ ... with it; weight 0.5 (the PMOS starving side)
+XNL1  VBP  IREF NL1  VSS  sg13_lv_nmos w=1.25u l=10u   $ mirror leg: the diode's twin, interleaved
+XNL2  NL1  IREF NL2  VSS  sg13_lv_nmos w=1.25u l=10u   $ weight 0.5 (the PMOS starving side)
 XNL3  NL2  IREF NL3  VSS  sg13_lv_nmos w=1.25u l=10u
 XNL4  NL3  IREF NL4  VSS  sg13_lv_nmos w=1.25u l=10u
 XNL5  NL4  IREF NL5  VSS  sg13_lv_nmos w=1.25u l=10u

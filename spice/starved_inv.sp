@@ -1,8 +1,7 @@
-* starved_inv: current-starved inverter, one stage of the matched ring (ring.sp).
-* Ports: VDDA VSS VBP VBN (gates of the PMOS and NMOS starving devices, from the ring's legs) IN OUT
-* The starving devices copy the legs' diodes (L = 10 um, as theirs), so their W/L sets the stage
-* current and their area its matching; the inverter devices only pass that current.  Each
-* instance in ring.sp states all sizes with its reasons; the defaults are a rest-of-ring stage's.
+* ==============================================================================================
+* starved_inv.sp: current-starved inverter, one stage of the ring
+* ==============================================================================================
+* starving devices at the legs' L (10 um): W/L sets the current; ring.sp gives every size
 .subckt starved_inv VDDA VSS VBP VBN IN OUT
 + wps=1.4u lps=10u ngps=1 wpi=1u lpi=1u wni=1u lni=2u wns=0.42u lns=10u ngns=1
 XPS   P1   VBP  VDDA VDDA sg13_lv_pmos w={wps} l={lps} ng={ngps}   $ PMOS starving device

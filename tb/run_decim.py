@@ -1,19 +1,8 @@
 #!/usr/bin/env python3
-"""decim bench: compiles and runs the sinc2 decimator's two Icarus benches and prints their figures.
-
-  tb/tb_decim.sv        the decimator driven by the loop model, each word checked -> failures
-  tb/tb_sinc2_reset.sv  reset from an all-unknown start  -> unknown_outputs, valid_missing
-
-Works in $SIGNOFF_DIR if set, else build/decim (compile and run logs there), on the sources
-beside this script (a patched copy of the project runs its own).  Prints "failures = N",
-"unknown_outputs = N" and "valid_missing = N", info lines that start with '#', and last
-"thread_s = X" (the CPU time of its iverilog and vvp runs) and "wall_s = X", which
-bench/thread_table.py reads from every command bench's log.  Exits non-zero when a compile or run
-fails, an expected line is missing or garbled, the reset bench's start was known, it judged other
-than four releases, or valid was missing after one of them: no figure is printed then.
-valid_missing fails the run rather than adding to unknown_outputs (the figure of the locked
-decim_reset row): that figure counts output bits found x or z, and a valid held at 0 is not one.
-"""
+# ==============================================================================================
+# run_decim.py: the decimator's two Icarus benches and their figures
+# ==============================================================================================
+"""decim bench: the sinc2 decimator's Icarus benches, run in $SIGNOFF_DIR (else build/decim)."""
 
 import os
 import re
@@ -22,6 +11,7 @@ import sys
 import time
 from pathlib import Path
 
+# the sources beside this script: a patched copy of the project runs its own
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import runner  # noqa: E402
@@ -85,6 +75,7 @@ def main():
             raise BenchError("reset: the outputs were known before reset, so the start was not unknown")
         if figures["reset"]["releases"] != RELEASES:
             raise BenchError(f"reset: {figures['reset']['releases']} releases judged, {RELEASES} expected")
+        # a valid held at 0 fails the run: unknown_outputs (the decim_reset row) counts only x or z
         if figures["reset"]["valid_missing"] > 0:
             for line in outputs["reset"].splitlines():
                 if line.startswith("valid at word 3"):
@@ -109,6 +100,7 @@ def main():
     print(f"failures = {figures['decim']['failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"valid_missing = {reset['valid_missing']}")
+    # thread_s and wall_s: bench/thread_table.py reads them from every command bench's log
     print(f"thread_s = {runner.threads() - cpu:.2f}")
     print(f"wall_s = {time.monotonic() - start:.2f}")
     return 0

@@ -1,10 +1,6 @@
-// tb_decim: self-checking bench of the sinc2 decimator driven by the loop model (cdc_loop).
-// Seven cases side by side, each its own model, decimator and checker (decim_case): three sensor
-// values inside the range, an open sensor, twice the range, a late analog supply, and a bitstream
-// of ones (full scale: each valid word R^2 = 2^18, the second integrator's top bit reached).
-// Prints a line per word ("word CASE K ...") and, last, "failures = N": every word, valid or
-// locked flag that differs from the bench's own expectation, and every word not reached.
-// Model noiseless (its defaults); fixed start phases; run by tb/run_decim.py.
+// =============================================================================================
+// tb_decim.sv: self-checking sinc2 bench, driven by the loop model
+// =============================================================================================
 `timescale 1ns / 1fs
 `default_nettype none
 
@@ -39,6 +35,7 @@ module decim_case #(
   wire         bs = ONES ? 1'b1 : bs_loop;
   wire  [18:0] word;
 
+  // the model noiseless (its defaults), from a fixed start phase
   cdc_loop #(.PHASE0(PHASE0)) loop (.cs(cs), .run(run), .bs(bs_loop), .clk(clk), .sco(sco));
   sinc2    dut  (.clk(clk), .rst_n(rst_n), .bs(bs), .sco(sco), .word(word), .valid(valid),
                  .locked(locked));

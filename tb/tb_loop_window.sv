@@ -1,7 +1,7 @@
-// tb_loop_window: the loop model, noiseless, from a given phase and code over N DCO periods.
-// Prints the ones of those periods (bs at each 1.2 V clock edge, half a period after the DCO's)
-// and the periods counted.  Used by the cdc bench's agreement (R2-9: the model starts from the
-// transistor run's phase and code at the window's first edge).  Parameters: bench/loop_model.py.
+// =============================================================================================
+// tb_loop_window.sv: the loop model, noiseless, over N DCO periods
+// =============================================================================================
+// from the transistor run's phase and code at the window's first edge (R2-9)
 `timescale 1ns / 1fs
 
 module tb_loop_window;
@@ -23,7 +23,7 @@ module tb_loop_window;
   cdc_loop #(.T0(T0), .K(K), .CB(CB), .CR(CR), .DUTY(DUTY), .PHASE0(PHASE0),
              .CODE0(CODE0 != 0)) dut (.cs(cs), .run(run), .bs(bs), .clk(clk), .sco(sco));
 
-  always @(posedge clk) begin
+  always @(posedge clk) begin               // bs at the 1.2 V edge, half a period after the DCO's
     ones    += bs;
     periods += 1;
     if (periods == N) begin

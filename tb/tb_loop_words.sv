@@ -1,8 +1,6 @@
-// tb_loop_words: the loop model driving the sinc2 RTL, one word per sensor value.
-// The sensor values (pF, one a line) come from cs_pf.txt in the run folder.  After reset and
-// three words of settling, each value is held for two words and the second is printed as
-// "word I W": its triangle (the last 1023 bits) lies wholly within that value.  A word taken
-// while valid or locked is low is an error.  Parameters: bench/loop_model.py.
+// =============================================================================================
+// tb_loop_words.sv: loop model driving the sinc2 RTL, a word per value
+// =============================================================================================
 `timescale 1ns / 1fs
 
 module tb_loop_words;
@@ -39,7 +37,7 @@ module tb_loop_words;
 
   initial begin
     integer fd, got;
-    fd = $fopen("cs_pf.txt", "r");
+    fd = $fopen("cs_pf.txt", "r");         // sensor values, pF, one a line
     if (fd == 0) begin $display("error: no cs_pf.txt"); $fatal(1); end
     for (int i = 0; i < NCS; i++) begin
       got = $fscanf(fd, "%f", cs_pf[i]);
@@ -54,7 +52,7 @@ module tb_loop_words;
     for (int i = 0; i < NCS; i++) begin
       cs = cs_pf[i] * 1e-12;
       next_word();
-      next_word();
+      next_word();                           // the second: its triangle wholly within this value
       if (valid !== 1'b1 || locked !== 1'b1) begin
         $display("error: word %0d taken with valid %b, locked %b", i, valid, locked);
         $fatal(1);

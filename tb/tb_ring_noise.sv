@@ -1,6 +1,6 @@
-// tb_ring_noise: one ring's noise source of the loop model alone (cdc_ring_noise), stepped with
-// a fixed period; prints each noisy period's relative deviation.  For the model's tests
-// (tests/test_loop_model.py: the spectrum of each term against its parameter).
+// =============================================================================================
+// tb_ring_noise.sv: one ring's noise source of the loop model alone
+// =============================================================================================
 `timescale 1ns / 1fs
 
 module tb_ring_noise;

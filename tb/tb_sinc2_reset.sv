@@ -1,19 +1,8 @@
-// tb_sinc2_reset: the sinc2 decimator's reset from an all-unknown start (Icarus starts every
-// variable at x; sinc2 has no initial values).  Two decimators on one clock, bitstream and SCO:
-//   u_edge  : rst_n unknown until 5 ns, then asserted (an edge) before the first clk edge;
-//   u_level : rst_n low from time zero with no edge, so only clk edges can take the reset.
-// Both are released off the clk edges, run four words, take a short reset pulse in the middle of
-// a word (between two clk edges) and run four words more.  At each sampled time every output
-// bit (word, valid, locked) must be 0 or 1, and after each release valid must be high at the
-// sample after word 3's load (clk edge 3R+2): an inner register that the reset leaves unknown
-// can hold the outputs at their reset values and stop the words.  Prints "unknown_before_reset = N"
-// (output bits of u_edge unknown at 1 ns: the start really is unknown), "samples = N",
-// "releases = N" (releases judged, two of each decimator), "valid_missing = N" (releases after
-// which valid was not high at word 3) and, last, "unknown_outputs = N": the output bits found x
-// or z, summed over the samples of both.
-// Samples: u_edge at 6 ns (the asynchronous reset, before any clk edge) and at every clk falling
-// edge from the first on; u_level at every clk falling edge from the first on; both 1 ns after
-// the pulse's assertion.  Run by tb/run_decim.py.
+// =============================================================================================
+// tb_sinc2_reset.sv: the sinc2 decimator's reset from an all-unknown start
+// =============================================================================================
+// Icarus starts every variable at x and sinc2 has no initial values: an inner register that the
+// reset leaves unknown can hold the outputs at their reset values and stop the words.
 `timescale 1ns / 1ps
 `default_nettype none
 

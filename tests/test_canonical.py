@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_canonical.py: tests of the extracted netlist's canonical order
+# ==============================================================================================
 """Tests of layout/canonical.py: one order for every order Magic writes (R3-1)."""
 
 import re

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_cdc_bench.py: tests of the run checks, open-loop window, detuned values
+# ==============================================================================================
 """Tests of the benches' run checks (log faults, R2-6), the open-loop window and the detuned values."""
 
 import sys

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_contributors.py: tests of the DR-4 contributor runs' netlist edits
+# ==============================================================================================
 """Tests of the DR-4 contributor runs' netlist edits: only the chosen group keeps its mismatch."""
 
 import sys

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_couplings.py: tests of the extracted pair's coupling report
+# ==============================================================================================
 """Tests of layout/couplings.py on a small hand-written extracted pair with known sums."""
 
 import subprocess

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_crossings_report.py: tests of the crossings report
+# ==============================================================================================
 """Tests of the crossings report: verdicts from known figures, and a missing run or figure fails."""
 
 import sys

@@ -1,7 +1,8 @@
-"""Tests of the decim bench (tb/run_decim.py and its two Icarus benches): the real sources pass,
-the planted comb fault and two reset-breaking patches are caught, the full-scale case reaches the
-second integrator's top bit, and output that can't be read fails.
-Each test runs Icarus on a copy of rtl/, model/, tb/ and bench/ in its own temporary folder (about 2 s)."""
+# ==============================================================================================
+# test_decim.py: tests of the decim bench and its Icarus benches
+# ==============================================================================================
+"""Tests of the decim bench (tb/run_decim.py and its two Icarus benches), each on a copy of rtl/,
+model/, tb/ and bench/ in its own temporary folder (about 2 s)."""
 
 import os
 import shutil

@@ -1,14 +1,7 @@
-"""Every sg13_lv MOS under spice/ is within the kit's range: L <= 10 um, W/ng <= 10 um (R2-1).
-
-The kit's sg13_lv models and device generators cover gate lengths up to 10 um and fingers up to
-10 um wide; a longer or wider device is a series or parallel stack of in-range ones.  The check
-reads every .sp file under spice/, joins continuation lines, and reads w, l and ng (SPICE
-suffixes) of each sg13_lv_nmos / sg13_lv_pmos instance.  A size in braces is resolved in each
-parameter set its subcircuit can see: its own defaults, and the parameters of every instance of
-it (the X lines that pass wps=... to starved_inv, say), through any number of levels.  An
-instance without w or l, or with a size that cannot be resolved, is a finding too.  The parser
-is tested on lines with known answers first, so that a wrong parser cannot pass silently.
-"""
+# ==============================================================================================
+# test_device_range.py: every sg13_lv MOS under spice/ within the kit's range
+# ==============================================================================================
+"""Every sg13_lv MOS under spice/ is within the kit's range: L <= 10 um, W/ng <= 10 um (R2-1)."""
 
 import ast
 import operator
@@ -19,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# the kit's models and generators: L up to 10 um, fingers up to 10 um wide; more is a stack
 MAX_L = 10e-6
 MAX_W_FINGER = 10e-6
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,

@@ -1,6 +1,7 @@
-"""Tests of the flow script's readers (flow/run.py) on reports with known figures (tests/cases/flow/):
-the route log's last count, each corner's worst slack from flow/corner_slack.tcl's report, the
-worst over the corners, the check against the stock metric, and missing or garbled inputs."""
+# ==============================================================================================
+# test_flow.py: tests of the flow script's report readers
+# ==============================================================================================
+"""Tests of the flow script's readers (flow/run.py) on reports with known figures (tests/cases/flow/)."""
 
 import json
 import sys

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_loop_model.py: tests of the loop model's parameters and runs
+# ==============================================================================================
 """Tests of the loop model's parameters and runs (model/loop_model.py, model/cdc_loop.sv)."""
 
 import math

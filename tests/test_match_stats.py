@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_match_stats.py: tests of the match run's mean and sigma
+# ==============================================================================================
 """Tests of match_stats: the match run's mean and sigma for the detuned-lock target (DR-3)."""
 
 import sys

@@ -1,9 +1,7 @@
-"""Tests of the benches' measurement code (bench/measure.py).
-
-Each uses a signal with a known answer, tight enough to catch a factor of 2, a swapped edge
-or a swapped sign; worst-of picks are tried with unequal values in both orders; missing or
-garbled inputs must raise.
-"""
+# ==============================================================================================
+# test_measure.py: tests of the benches' measurement code
+# ==============================================================================================
+"""Tests of the benches' measurement code (bench/measure.py)."""
 
 import sys
 from pathlib import Path

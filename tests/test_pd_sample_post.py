@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_pd_sample_post.py: tests of the pd_sample post script
+# ==============================================================================================
 """Tests of the pd_sample post script on made-up pin waveforms with a known sampling pattern."""
 
 import sys

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_posts.py: tests of the deck post scripts' measurement
+# ==============================================================================================
 """Tests of the deck post scripts' measurement: periods, supply shift and start-up times."""
 
 import shutil

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_ring_noise.py: tests of the ring's noise figures and their bench
+# ==============================================================================================
 """Tests of bench/noise.py and the ring_noise bench: the stage-size reader, the fits, the gate-line conversions, the
 stage weights' edge pairing, and its refusals of missing or garbled inputs."""
 

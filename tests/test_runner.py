@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_runner.py: tests of the runner and the record loop
+# ==============================================================================================
 """Tests of bench/runner.py and the record loop (bench/record.ctl) on small known circuits."""
 
 import sys

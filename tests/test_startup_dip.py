@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_startup_dip.py: tests of the startup_dip post script
+# ==============================================================================================
 """Tests of the startup_dip post script on made-up two-dip waveforms with known restart times."""
 
 import sys

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_thread_table.py: tests of the thread-seconds table
+# ==============================================================================================
 """Tests of the thread-seconds table (bench/thread_table.py) on run folders with known times."""
 
 import sys

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
-"""Generator of the periods bench's test cases (tests/cases/periods/*.txt).
-
-Writes ten ngspice-wrdata-style waveform files, one per record of the periods deck (one ring
-running, the other's output held low), a trapezoid clock of known period on the running ring.  The files are
-committed; rerun this script to remake them.  The periods are in PERIODS below, and the test
-derives the expected means and supply shift from the same numbers.
-"""
+# ==============================================================================================
+# make_period_cases.py: the periods post script's test records
+# ==============================================================================================
+"""Writes tests/cases/periods/*.txt (committed; rerun to remake them): a record of the periods deck
+each, a trapezoid clock of known period on the running ring, the other's output held low."""
 
 from pathlib import Path
 
-# (supply V, ring, sensor pF or code): period in us
+# (supply V, ring, sensor pF or code): period in us; the test derives its means from these
 PERIODS = {
     (0.8, "sco", 1.0): 2.20, (0.8, "sco", 1.25): 2.45, (0.8, "sco", 1.5): 2.70,
     (0.8, "dco", 0): 2.00, (0.8, "dco", 1): 3.00,

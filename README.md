@@ -95,16 +95,17 @@ design failure met, with its cause and fix.
   means that everything that failed stands in `signoff/pending`.
 - ngspice (with the kit's OSDI models, loaded by signoff), the IHP SG13G2 kit under $PDK_ROOT,
   Magic (drawing and extraction), KLayout and Netgen (signoff's DRC and LVS), Icarus Verilog
-  (iverilog, vvp: the model and the decimator's benches; CI installs the Debian package if it is
-  missing), Yosys and OpenROAD-flow-scripts at $FLOW_HOME (the decimator's flow), Python 3 with
+  (iverilog, vvp: the model and the decimator's benches; `make tools`, which every target runs,
+  installs the Debian package if it is missing), Yosys and OpenROAD-flow-scripts at $FLOW_HOME (the decimator's flow), Python 3 with
   the packages pinned in requirements.txt (numpy, pytest), make.
 
 ## Commands
 
 ```
 make test          # the project's test command (CI): pytest, the layouts, then `signoff run` whole on each configuration in signoff/
-make main          # the whole circuit converting at tt, 1.0/1.25/1.5 pF, extracted core (about 30 min of one thread)
-make layout        # build/layout/osc_pair.gds (+ its extracted netlist) and build/layout/pd.gds
+make main          # the whole circuit converting at tt, 1.0/1.25/1.5 pF, extracted core (about 12 min, three closed-loop runs side by side)
+make tools         # what every target needs: Icarus installed from Debian's packages if missing, the EDA tools, kit and flow checked
+make layout        # build/layout/osc_pair.gds (+ its extracted netlist, in one canonical order) and build/layout/pd.gds
 make model         # the loop model's parameters and ENOB at tt (the model bench, about 4 min)
 make ring-noise    # outside CI: the ring's per-stage .noise figures at the three corners
 make decim         # the decimator's Icarus benches (about 2 s)
@@ -114,25 +115,36 @@ make detuned-lock  # DR-3, outside CI: the loop locks with the SCO detuned by th
 make contributors  # DR-4, outside CI: each device group's share of the ring-to-ring mismatch
 make crossings     # outside CI: each block's bench at the crossings of the ranges; power-up in either order
 make open-sensor   # DR-7, outside CI: the converter with the sensor missing
+make shuffle-check # R3-1, outside CI: pair_match at tt on the extracted pair with its capacitors in six other orders
+make results RUN=DIR WALL=S   # the generated results and the README's results block from the CI run in clone DIR
 make lock          # copy the locked limits (never edited here)
 ```
 
-`.ci/run` is CI: it checks the tools it uses, calls `make test`, then prints the ngspice thread
-time of every bench (`bench/thread_table.py`), the pending list and its own wall time.
+`.ci/run` is CI: it installs make and pip if missing, calls `make test` (whose tools target
+installs Icarus if missing and checks the rest), then prints the ngspice thread time of every
+bench (`bench/thread_table.py`), the pending list and its own wall time.  `make signoff` runs
+the converter's configuration in front and the drawn blocks' two beside it at a lower priority,
+and fails at the end if any of the three failed.
 
 ## Layout of the repository
 
 - `spice/`: the blocks, one a file: bias, starved_inv, ring, sco, dco, osc_pair, pd, lshift, cdc.
-- `layout/`: Magic Tcl scripts of the drawn blocks (osc_pair, pd) and the coupling report.
-- `bench/`: the ngspice benches (decks and the cdc command bench), the sensor bench model, the start
-  states, the measurement code (`measure.py`) and its post scripts, the outside-CI targets'
-  scripts and the crossings configuration.
+- `layout/`: Magic Tcl scripts of the drawn blocks (osc_pair, pd), the canonical order of the
+  extracted netlist (`canonical.py`) and the coupling report.
+- `bench/`: the ngspice benches (decks; the cdc, model and ring_noise command benches), the
+  sensor bench model, the start states, the open-loop record loop (`record.ctl`), the one module
+  that runs ngspice and Icarus (`runner.py`), the whole converter's decks (`decks.py`), the
+  ring's noise characterisation (`noise.py`), the measurement code (`measure.py`) and its post
+  scripts, the outside-CI targets' scripts and the crossings configuration.  No bench imports
+  another.
 - `signoff/`: the configurations (bbpll_cdc, osc_pair, pd), the locked limits (copied, never
   edited) and the pending list.
 - `tests/`: pytest tests of the measurement and bench code (inputs in tests/cases/), the planted
   faults (tests/faults/).
-- `doc/`: the datasheet, the review table, the failure log, PNG plots and their generators.
-- `model/`: the loop model (`cdc_loop.sv`) and its description.
+- `doc/`: the datasheet, the generated results and their generator (`results.py`), the review
+  table, the failure log, PNG plots and their generators.
+- `model/`: the loop model (`cdc_loop.sv`), its parameters from block simulations and its runs
+  (`loop_model.py`), and its description.
 - `rtl/`: the sinc2 decimator (`sinc2.sv`). `tb/`: the Icarus benches (the decimator's bench and
   reset test with their runner, the model's window and word benches). `flow/`: the decimator's
   stock-flow script, its configuration and constraints.

@@ -253,3 +253,40 @@ used the project's netlists and the kit's models in a folder under /tmp.
   flow helper's first runs): after synthesis its cells alone took 17,850 um2 (171 flops, 8,377
   um2 of them).  Fix: the core from a 40 % utilisation (flow/config.mk), 251 x 251 um of die,
   routed with 0 violations.
+
+## Reproducible sign-off (issue of the clean-clone runs, 2026-12-23)
+Hand decks below replay signoff's own run folder of a pair_match sample (its run.sp and cells, the
+osc_pair subcircuit swapped for another order of the same elements) in a folder under /tmp.
+- **pair_match sample 21 at tt aborted on one element order of the extracted pair** ("Timestep
+  too small ... trouble with diodevdd_mod-instance d.xdut.xep.diodevdd_2kv" at 14.53 us).  Replayed
+  with the stop/resume record of the time: the canonical order (layout/canonical.py, as CI now
+  writes it) aborted; 48 seeded shuffles of its capacitors ran through, but gave mismatch_pct
+  1.9083 to 1.9181 % for the same sample.  Each resume also began after a stop that ngspice
+  reports as "Too many iterations without convergence", so a record was pieced together from a
+  transient interrupted eight or nine times.  Fix: one plain transient of a computed length
+  (bench/record.ctl), rerun from t = 0, longer, if a ring is short of its edges, never resumed;
+  the run log's "too many iterations" and "simulation interrupted" now void a run.  With it the
+  same sample ran on all 49 orders (none voided); its figures still moved, mismatch_pct 1.909 to
+  1.918 %, periods by up to 0.2 ns.
+- **The element order moves the transient's figures by its own numerical noise**: the periods
+  scatter by about 0.15 ns a cycle from order to order (reltol = 1e-3), which is 13 units of the
+  0.01 ns the match post script printed and 69 units of its 0.0001 % mismatch (make shuffle-check
+  with those digits, shuffle 1 against the canonical order, 30 samples).  With reltol = 1e-4 the
+  same sample's mismatch came within 0.0007 % over four orders, at twice the thread time; not
+  taken (the thread budget).  Fix: the post script prints the periods to 1 ns and the mismatch to
+  0.01 %, the resolution the transient holds, and the shuffle check requires every figure within
+  one unit of its last printed digit (a value near a rounding boundary prints one unit apart).
+- **Magic's ext2spice wrote the pair's capacitors in another order on every run** (two `make
+  layout` runs of one commit differed in 502 of 779 lines).  Fix: layout/canonical.py sorts the
+  devices by their text and the capacitors by their nets (each pair in name order) and value,
+  and renumbers both; two runs now give the same file byte for byte.  Signoff's own extraction of
+  the phase detector is already written sorted (its netlist was the same in two configurations'
+  runs of one CI, while Magic's flat.spice beside it differed).
+- **The rerun of a short record doubles its cost**: the first computed lengths came from one
+  period for every sample, and at tt the pair's samples run at 1.91 to 2.64 us (the bias's own
+  mismatch moves both rings), so 16 of 30 pair_match samples reran (1,356 thread-s against 860).
+  Fix: each deck's first length from the period at tt plus two sigma, each periods record's from
+  the record before it, each cdc or model open-loop run's from the runs before it (decks.next_guess).
+  A record's waveform does not depend on the length asked (ngspice's step is capped by the 20 ns
+  largest step, not by the length): a 22 us and a 40 us run of one sample gave the same edges to
+  0.01 ns.
