@@ -14,7 +14,7 @@ PERIODS = {
     (1.0, "sco", 1.0): 1.98, (1.0, "sco", 1.25): 2.21, (1.0, "sco", 1.5): 2.43,
     (1.0, "dco", 0): 1.80, (1.0, "dco", 1): 2.70,
 }
-T_END_US = 42.0        # 13 DCO cycles of 3 us: the post script needs 12 rising edges
+T_END_US = 42.0        # 13 cycles of 3 us: the post script needs measure.OPEN_EDGES (8)
 EDGE_US = 0.01
 
 

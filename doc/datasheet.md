@@ -262,8 +262,36 @@ total against R2-7's 2.5 h, each closed-loop run's thread time against R2-4's 48
 time against the specification's 30 min stand in the generated results, section 5.  In CI 968393b
 the total was 11,727 s (3.26 h), over R2-7's 2.5 h, and every closed-loop run (526-582 s) was over
 R2-4's 480 s; revision 2's two CI runs, on clean clones at 67e61b2 and bbef7cd, took 8,674 s and
-8,913 s.  This revision runs the cdc bench's three closed-loop runs side by side while cores are
-free (R3-11), to shorten CI's critical path; both thread-time budgets stand in the pending list.
+8,913 s.  This revision runs the cdc bench's three closed-loop runs side by side and the drawn
+blocks' two configurations beside the converter's at a lower priority (R3-11), to shorten CI's
+critical path, and takes the periods one ring at a time (ten one-ring records a run in place of
+six with both rings running); the budgets not met stand in the pending list.
+
+### 11.1 Reproducibility (R3-1)
+
+The pair's extracted netlist is written in one canonical order (two `make layout` runs give the
+same file), every open-loop record is one plain transient (never stopped and resumed), and the
+transients use the solver KLU.  `make shuffle-check` runs the osc_pair configuration's pair_match
+bench at tt (30 seeded samples) on the canonical order and on six copies whose capacitors are in
+seeded shuffled orders, the order that Magic varies.  The run at commit 55e5c8e with the KLU
+option (2026-12-23, extracted layout) gave the following, the sample figures as the post script
+prints them (periods to 1 ns, mismatch to 0.01 %):
+
+| order | samples voided | samples printed one unit apart | row sigma (%) | row mean (%) |
+|---|---|---|---|---|
+| canonical | 0 | - | 0.7448 | 1.6607 |
+| shuffle 1 | 0 | 9 | 0.7453 | 1.6623 |
+| shuffle 2 | 0 | 7 | 0.7445 | 1.6600 |
+| shuffle 3 | 0 | 10 | 0.7439 | 1.6607 |
+| shuffle 4 | 0 | 8 | 0.7445 | 1.6613 |
+| shuffle 5 | 0 | 9 | 0.7451 | 1.6623 |
+| shuffle 6 | 0 | 9 | 0.7443 | 1.6610 |
+
+No figure moved by more than one unit of its last printed digit.  Exact equality of every printed
+figure does not hold: the transient's numerical noise (about 0.15 ns a cycle at reltol = 1e-3)
+puts some samples on either side of a rounding boundary.  Before the fixes the canonical order
+voided sample 21 with the stop/resume record, and with the plain record Sparse 1.3 voided sample
+10 of shuffle 2 (failure log, "Reproducible sign-off").
 
 ## 12. Curves
 

@@ -290,3 +290,16 @@ osc_pair subcircuit swapped for another order of the same elements) in a folder 
   A record's waveform does not depend on the length asked (ngspice's step is capped by the 20 ns
   largest step, not by the length): a 22 us and a 40 us run of one sample gave the same edges to
   0.01 ns.
+- **The plain record aborted too, on another order**: make shuffle-check with Sparse 1.3 (commit
+  c52b1b2 plus the two-decimal post script) voided sample 10 of shuffle 2 ("Timestep too small ...
+  trouble with node irs" at 1.855 us, the SCO's first output edge, in the first run and in its
+  rerun alike); the canonical order and shuffles 1, 3-6 ran every sample.  That sample ran with
+  the solver KLU (thread time as Sparse), and also with chgtol = 1e-18, trtol = 2 or reltol = 1e-4
+  (10-100 % more thread time); itl4 = 20, 40 or 100 and gear's maxord = 2 did not help.  With KLU,
+  shuffle 2's 30 samples ran in 1,142 thread-s (Sparse, CI at 640a60e: 1,143).  Fix: KLU for the
+  transients ([spice] options; the noise decks keep Sparse 1.3).  make shuffle-check with it
+  (commit 55e5c8e plus the KLU option, 2026-12-23): no sample voided on the canonical order nor
+  on shuffles 1-6, every figure within one unit of its last printed digit; 7 to 10 of the 30
+  samples a shuffle print one unit apart (values by a rounding boundary), the row's sigma reads
+  0.7439-0.7453 % and its mean 1.660-1.662 % over the seven orders.  Which pivots made Sparse
+  fail at that instant was not established.
