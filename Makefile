@@ -127,9 +127,11 @@ crossings: setup layout
 
 ## R3-1, outside CI: pair_match at tt on the canonical extracted pair and on six copies whose
 ## capacitors are in seeded shuffled orders (the order Magic varies); every sample's figures must
-## agree (bench/shuffle_check.py).  About 25 min on 8 cores.
+## agree (bench/shuffle_check.py); its table goes to doc/shuffle_check.md.  About 28 min on 8 cores.
 shuffle-check: setup layout
-	$(PY) bench/shuffle_check.py 1 2 3 4 5 6
+	$(PY) bench/shuffle_check.py 1 2 3 4 5 6; status=$$?; \
+	  $(PY) bench/shuffle_check.py --report "$$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with uncommitted changes')" doc/shuffle_check.md 1 2 3 4 5 6 \
+	  && exit $$status
 
 ## the generated results (doc/results.md and the README's results block) from one CI run:
 ## RUN is the run's clean clone, WALL the CI wall time it printed (s)

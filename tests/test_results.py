@@ -26,7 +26,7 @@ def run(tmp_path, change=None, readme=README, extra=("--commit", "abc123")):
         change(case)
     (tmp_path / "README.md").write_text(readme)
     out = tmp_path / "results.md"
-    code = results.main([str(case / "build"), "--root", str(case / "project"), "--command", "ci run",
+    code = results.main([str(case / "run"), "--root", str(case / "project"), "--command", "ci run",
                          "--wall", "1900", "--out", str(out), "--readme", str(tmp_path / "README.md"), *extra])
     return code, out, tmp_path / "README.md"
 
@@ -163,7 +163,7 @@ def delete(rel):
 
 def verdict(word):
     def change(case):
-        path = case / "build/pd/report.json"
+        path = case / "run/pd/report.json"
         report = json.loads(path.read_text())
         report["verdict"] = word
         path.write_text(json.dumps(report))
@@ -172,7 +172,7 @@ def verdict(word):
 
 def item(name, **fields):
     def change(case):
-        path = case / "build/bbpll_cdc/report.json"
+        path = case / "run/bbpll_cdc/report.json"
         report = json.loads(path.read_text())
         found = [one for check in ("spec", "faults") for one in report["checks"][check]["items"] if one["name"] == name]
         assert len(found) == 1
@@ -181,7 +181,7 @@ def item(name, **fields):
     return change
 
 
-CDC, MODEL = "build/bbpll_cdc/spec/cdc", "build/bbpll_cdc/spec/model"
+CDC, MODEL = "run/bbpll_cdc/spec/cdc", "run/bbpll_cdc/spec/model"
 
 
 @pytest.mark.parametrize("change, words", [
@@ -189,22 +189,22 @@ CDC, MODEL = "build/bbpll_cdc/spec/cdc", "build/bbpll_cdc/spec/model"
     (edit(f"{CDC}/tt/command.log", "ones_model_c1p25 = 54\n", ""), "ones_model_c1p25"),
     (edit(f"{CDC}/tt/command.log", "code_window_ns_c1p25 = 301.0\n", ""), "code_window_ns_c1p25"),
     (delete(f"{CDC}/fast_hot/command.log"), "missing"),                                              # missing file
-    (delete("build/pd/report.json"), "missing"),
-    (delete("build/bbpll_cdc/spec/values.csv"), "missing"),
+    (delete("run/pd/report.json"), "missing"),
+    (delete("run/bbpll_cdc/spec/values.csv"), "missing"),
     (edit(f"{CDC}/slow_cold/command.log", "mean_c1p25 = 0.30469", "mean_c1p25 = 0.3O469"), "not a number"),  # garbled
     (edit(f"{MODEL}/tt/command.log", "share_pct_own_white = 01.50", "share_pct_own_white = nan"), "not a finite"),
-    (edit("build/bbpll_cdc/spec/values.csv", "supply,slow_cold temp=70,0.3,", "supply,slow_cold temp=70,0.3x,"),
+    (edit("run/bbpll_cdc/spec/values.csv", "supply,slow_cold temp=70,0.3,", "supply,slow_cold temp=70,0.3x,"),
      "not a number"),
     (edit(f"{CDC}/tt/command.log", "thread_s = 1000.0", "thread_s = 1000.0\nthread_s = 1000.0"), "thread"),
     (edit(f"{MODEL}/tt/command.log", "model_duty = 0.4300", "model_duty = 0.4300\nmodel_duty = 0.4400"), "2 times"),
-    (edit("build/bbpll_cdc/spec/values.csv", "enob,fast_hot,8.75,bits,schematic\n", ""), "no value at fast_hot"),
-    (edit("build/bbpll_cdc/spec/values.csv", "power,tt,1.9,uW,schematic\n", ""), "no value in the run"),
+    (edit("run/bbpll_cdc/spec/values.csv", "enob,fast_hot,8.75,bits,schematic\n", ""), "no value at fast_hot"),
+    (edit("run/bbpll_cdc/spec/values.csv", "power,tt,1.9,uW,schematic\n", ""), "no value in the run"),
     (edit("project/signoff/bbpll_cdc.limits.toml", "min = 1\n", "min = 2\n"), "not the run's"),  # another configuration
-    (edit("build/bbpll_cdc/report.json", '"spec.supply": 0.3', '"spec.supply": 0.2'), "not the worst"),
-    (edit("build/bbpll_cdc/spec/values.csv", "enob,tt,8.5,", "enob,tt,7.5,"), "not the worst"),
+    (edit("run/bbpll_cdc/report.json", '"spec.supply": 0.3', '"spec.supply": 0.2'), "not the worst"),
+    (edit("run/bbpll_cdc/spec/values.csv", "enob,tt,8.5,", "enob,tt,7.5,"), "not the worst"),
     (item("power", status="error"), "could not be judged"),
     (item("rise", status="fail"), "the report says fail, its values say met"),
-    (delete("build/bbpll_cdc/spec/table.md"), "missing"),
+    (delete("run/bbpll_cdc/spec/table.md"), "missing"),
     (item("stage1_length", status="fail"), "was not caught"),
     (verdict("FAIL"), "SIGNOFF FAIL"),
 ])
@@ -218,8 +218,8 @@ def test_a_missing_or_garbled_input_fails(tmp_path, capsys, change, words):
 
 def test_a_met_verdict_against_a_missed_value_fails(tmp_path, capsys):
     def change(case):
-        edit("build/bbpll_cdc/spec/values.csv", "enob,slow_cold,8.25,", "enob,slow_cold,7.25,")(case)
-        edit("build/bbpll_cdc/report.json", '"spec.enob": 8.25', '"spec.enob": 7.25')(case)
+        edit("run/bbpll_cdc/spec/values.csv", "enob,slow_cold,8.25,", "enob,slow_cold,7.25,")(case)
+        edit("run/bbpll_cdc/report.json", '"spec.enob": 8.25', '"spec.enob": 7.25')(case)
     code, out, _ = run(tmp_path, change)
     assert code == 1
     assert "the report says pass, its values say missed" in capsys.readouterr().err

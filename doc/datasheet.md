@@ -273,20 +273,9 @@ The pair's extracted netlist is written in one canonical order (two `make layout
 same file), every open-loop record is one plain transient (never stopped and resumed), and the
 transients use the solver KLU.  `make shuffle-check` runs the osc_pair configuration's pair_match
 bench at tt (30 seeded samples) on the canonical order and on six copies whose capacitors are in
-seeded shuffled orders, the order that Magic varies.  The run at commit 55e5c8e with the KLU
-option (2026-12-23, extracted layout) gave the following, the sample figures as the post script
-prints them (periods to 1 ns, mismatch to 0.01 %):
-
-| order | samples voided | samples printed one unit apart | row sigma (%) | row mean (%) |
-|---|---|---|---|---|
-| canonical | 0 | - | 0.7448 | 1.6607 |
-| shuffle 1 | 0 | 9 | 0.7453 | 1.6623 |
-| shuffle 2 | 0 | 7 | 0.7445 | 1.6600 |
-| shuffle 3 | 0 | 10 | 0.7439 | 1.6607 |
-| shuffle 4 | 0 | 8 | 0.7445 | 1.6613 |
-| shuffle 5 | 0 | 9 | 0.7451 | 1.6623 |
-| shuffle 6 | 0 | 9 | 0.7443 | 1.6610 |
-
+seeded shuffled orders, the order that Magic varies.  Its table, for the run on the sources of
+commit 3e9135d (2026-12-23, extracted layout), is the generated shuffle check (doc/shuffle_check.md,
+written by the script from that run's folders): no sample voided on any of the seven orders.
 No figure moved by more than one unit of its last printed digit.  Exact equality of every printed
 figure does not hold: the transient's numerical noise (about 0.15 ns a cycle at reltol = 1e-3)
 puts some samples on either side of a rounding boundary.  Before the fixes the canonical order

@@ -298,7 +298,7 @@ osc_pair subcircuit swapped for another order of the same elements) in a folder 
   (10-100 % more thread time); itl4 = 20, 40 or 100 and gear's maxord = 2 did not help.  With KLU,
   shuffle 2's 30 samples ran in 1,142 thread-s (Sparse, CI at 640a60e: 1,143).  Fix: KLU for the
   transients ([spice] options; the noise decks keep Sparse 1.3).  make shuffle-check with it
-  (commit 55e5c8e plus the KLU option, 2026-12-23): no sample voided on the canonical order nor
+  (the sources of commit 3e9135d, 2026-12-23): no sample voided on the canonical order nor
   on shuffles 1-6, every figure within one unit of its last printed digit; 7 to 10 of the 30
   samples a shuffle print one unit apart (values by a rounding boundary), the row's sigma reads
   0.7439-0.7453 % and its mean 1.660-1.662 % over the seven orders.  Which pivots made Sparse
