@@ -31,17 +31,10 @@ test: pytest signoff
 pytest: setup
 	$(PY) -m pytest -q tests
 
-## every configuration runs: the converter's in front, the drawn blocks' beside it at a lower
-## priority (they take the cores it leaves idle first); the target fails at the end if any failed
-BESIDE := $(filter-out $(CONFIG),$(CONFIGS))
+## every configuration runs, one after another; the target fails at the end if any failed
 signoff: setup layout
-	@mkdir -p build; rm -f build/signoff-*.out build/signoff-*.rc; failed=""; \
-	for c in $(BESIDE); do n=$$(basename $$c .toml); \
-	  ( nice -n 5 $(SIGNOFF) run $$c > build/signoff-$$n.out 2>&1; echo $$? > build/signoff-$$n.rc ) & done; \
-	echo "== signoff run $(CONFIG)"; $(SIGNOFF) run $(CONFIG) || failed="$$failed $(CONFIG)"; wait; \
-	for c in $(BESIDE); do n=$$(basename $$c .toml); echo "== signoff run $$c (beside, nice 5)"; \
-	  cat build/signoff-$$n.out; [ "$$(cat build/signoff-$$n.rc 2>/dev/null)" = 0 ] || failed="$$failed $$c"; done; \
-	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
+	@failed=""; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || failed="$$failed $$c"; done; \
+	  if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 ## the main job: the whole circuit converting at the typical corner (1.0, 1.25, 1.5 pF)
 main: setup layout

@@ -105,8 +105,9 @@ def main(argv):
         t_dco = t_sco_open[cs] if locked else t_dco1
         t_stop = (SETTLE + WINDOW + MARGIN + 1) * t_dco * 1.02
         closed.append((out / f"closed_{tag(cs)}", decks.closed_loop(cs_pf=cs, t_stop=t_stop, **common)))
-    # side by side (R3-11): they are CI's critical path; each run is its own, so the overlap
-    # moves no figure
+    # side by side while a core is free (R3-11): CI's critical path; each run is its own, so
+    # the overlap moves no figure.  Not regardless of the load: oversubscribed, each closed-loop
+    # run took 15-20 % more CPU and twice its CPU time in wall time (failure log)
     times = runner.side_by_side([(runner.run_ngspice, folder, deck) for folder, deck in closed])
     for cs, (folder, _), (wall, thread) in zip(cs_list, closed, times):
         thread_total += thread

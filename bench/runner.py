@@ -7,7 +7,7 @@ import os
 import re
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -103,10 +103,26 @@ def threads():
     return r.children_user + r.children_system
 
 
-def side_by_side(tasks):
-    """Run tasks (function, *args) all at once, one thread each; their results in the tasks'
-    order.  A task's exception is raised once all have ended."""
-    with ThreadPoolExecutor(max(len(tasks), 1)) as pool:
-        futures = [pool.submit(func, *args) for func, *args in tasks]
+def cores_free():
+    """Whether the machine has a core that no runnable task holds (this one aside)."""
+    try:
+        runnable = int(Path("/proc/loadavg").read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return False                       # unknown: one run at a time
+    return runnable - 1 < (os.cpu_count() or 1)
+
+
+def side_by_side(tasks, most=3, poll=5.0):
+    """Run tasks (function, *args) at most `most` at once, a new one only while a core is free;
+    their results in the tasks' order.  A task's exception is raised once all have ended."""
+    futures, active = [], set()
+    with ThreadPoolExecutor(most) as pool:
+        for func, *args in tasks:
+            while active and (len(active) >= most or not cores_free()):
+                done, _ = wait(active, timeout=poll, return_when=FIRST_COMPLETED)
+                active -= done
+            f = pool.submit(func, *args)
+            futures.append(f)
+            active.add(f)
         wait(futures)
     return [f.result() for f in futures]

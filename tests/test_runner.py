@@ -92,17 +92,27 @@ def boom():
     raise ValueError("boom")
 
 
-def test_side_by_side_keeps_the_order_and_overlaps():
+def test_side_by_side_keeps_the_order_and_overlaps(monkeypatch):
+    monkeypatch.setattr(runner, "cores_free", lambda: True)
     t0 = time.monotonic()
-    got = runner.side_by_side([(slow, "a", 0.6), (slow, "b", 0.1), (slow, "c", 0.3)])
+    got = runner.side_by_side([(slow, "a", 0.6), (slow, "b", 0.1), (slow, "c", 0.3)], poll=0.05)
     assert got == ["a", "b", "c"]
     assert time.monotonic() - t0 < 1.0                      # one after another would take 1.0 s
 
 
-def test_side_by_side_raises_a_task_failure_after_all_ended():
+def test_side_by_side_runs_one_at_a_time_without_a_free_core(monkeypatch):
+    monkeypatch.setattr(runner, "cores_free", lambda: False)
+    t0 = time.monotonic()
+    got = runner.side_by_side([(slow, 1, 0.2), (slow, 2, 0.2), (slow, 3, 0.2)], poll=0.05)
+    assert got == [1, 2, 3]
+    assert time.monotonic() - t0 >= 0.6
+
+
+def test_side_by_side_raises_a_task_failure_after_all_ended(monkeypatch):
+    monkeypatch.setattr(runner, "cores_free", lambda: True)
     t0 = time.monotonic()
     with pytest.raises(ValueError):
-        runner.side_by_side([(slow, 1, 0.3), (boom,)])
+        runner.side_by_side([(slow, 1, 0.3), (boom,)], poll=0.05)
     assert time.monotonic() - t0 >= 0.3
 
 

@@ -103,7 +103,7 @@ design failure met, with its cause and fix.
 
 ```
 make test          # the project's test command (CI): pytest, the layouts, then `signoff run` whole on each configuration in signoff/
-make main          # the whole circuit converting at tt, 1.0/1.25/1.5 pF, extracted core (about 12 min, three closed-loop runs side by side)
+make main          # the whole circuit converting at tt, 1.0/1.25/1.5 pF, extracted core (about 12 min on an idle machine: three closed-loop runs side by side)
 make tools         # what every target needs: Icarus installed from Debian's packages if missing, the EDA tools, kit and flow checked
 make layout        # build/layout/osc_pair.gds (+ its extracted netlist, in one canonical order) and build/layout/pd.gds
 make model         # the loop model's parameters and ENOB at tt (the model bench, about 4 min)
@@ -123,8 +123,7 @@ make lock          # copy the locked limits (never edited here)
 `.ci/run` is CI: it installs make and pip if missing, calls `make test` (whose tools target
 installs Icarus if missing and checks the rest), then prints the ngspice thread time of every
 bench (`bench/thread_table.py`), the pending list and its own wall time.  `make signoff` runs
-the converter's configuration in front and the drawn blocks' two beside it at a lower priority,
-and fails at the end if any of the three failed.
+the three configurations one after another and fails at the end if any of them failed.
 
 ## Layout of the repository
 

@@ -262,25 +262,27 @@ total against R2-7's 2.5 h, each closed-loop run's thread time against R2-4's 48
 time against the specification's 30 min stand in the generated results, section 5.  In CI 968393b
 the total was 11,727 s (3.26 h), over R2-7's 2.5 h, and every closed-loop run (526-582 s) was over
 R2-4's 480 s; revision 2's two CI runs, on clean clones at 67e61b2 and bbef7cd, took 8,674 s and
-8,913 s.  This revision runs the cdc bench's three closed-loop runs side by side and the drawn
-blocks' two configurations beside the converter's at a lower priority (R3-11), to shorten CI's
-critical path, and takes the periods one ring at a time (ten one-ring records a run in place of
+8,913 s.  This revision runs the cdc bench's three closed-loop runs side by side while a core is
+free (R3-11), to shorten CI's critical path, and takes the periods one ring at a time (ten one-ring records a run in place of
 six with both rings running); the budgets not met stand in the pending list.
 
 ### 11.1 Reproducibility (R3-1)
 
 The pair's extracted netlist is written in one canonical order (two `make layout` runs give the
-same file), every open-loop record is one plain transient (never stopped and resumed), and the
-transients use the solver KLU.  `make shuffle-check` runs the osc_pair configuration's pair_match
-bench at tt (30 seeded samples) on the canonical order and on six copies whose capacitors are in
-seeded shuffled orders, the order that Magic varies.  Its table, for the run on the sources of
-commit 3e9135d (2026-12-23, extracted layout), is the generated shuffle check (doc/shuffle_check.md,
-written by the script from that run's folders): no sample voided on any of the seven orders.
-No figure moved by more than one unit of its last printed digit.  Exact equality of every printed
-figure does not hold: the transient's numerical noise (about 0.15 ns a cycle at reltol = 1e-3)
-puts some samples on either side of a rounding boundary.  Before the fixes the canonical order
-voided sample 21 with the stop/resume record, and with the plain record Sparse 1.3 voided sample
-10 of shuffle 2 (failure log, "Reproducible sign-off").
+same file) and every open-loop record is one plain transient (never stopped and resumed), so a
+clean clone gives the same figures each run.  `make shuffle-check` runs the osc_pair
+configuration's pair_match bench at tt (30 seeded samples, extracted layout) on the canonical
+order and on six copies whose capacitors are in seeded shuffled orders, the order that Magic
+varies, and requires no voided sample and every figure within one unit of its last printed digit.
+With these sources (Sparse 1.3) it was run on the sources of commit c52b1b2 with the post script's
+present digits: shuffle 2 voided sample 10 ("timestep too small" at node irs, the SCO's first
+edge); the other 179 samples ran, every figure within one unit.  The generated shuffle check
+(doc/shuffle_check.md) is the run on the sources of commit 3e9135d, whose transients used the
+solver KLU: no sample voided on any of the seven orders; KLU was then taken out again, as it moved
+the closed loop (failure log).  So an order other than the canonical one can still void a sample:
+a listed miss (signoff/pending, r3_1_order_abort).  Exact equality of every printed figure does not
+hold either: the transient's numerical noise (about 0.15 ns a cycle at reltol = 1e-3) puts 7 to 10
+samples of 30 on either side of a rounding boundary.
 
 ## 12. Curves
 

@@ -303,3 +303,23 @@ osc_pair subcircuit swapped for another order of the same elements) in a folder 
   samples a shuffle print one unit apart (values by a rounding boundary), the row's sigma reads
   0.7439-0.7453 % and its mean 1.660-1.662 % over the seven orders.  Which pivots made Sparse
   fail at that instant was not established.
+- **KLU moved the closed loop and stopped a start-up run**: in the CI run on a clean clone at
+  commit 7b0d1d7 (KLU for every transient) the closed loop at slow_cold, 1.0 pF ran both rings
+  about 3 % slower than their open-loop periods (DCO 3.25-3.28 us at code 0 against 3.187 us open;
+  the Sparse 1.3 run at 640a60e: 3.337 us closed against 3.336 us open for the SCO), so its record
+  ended one DCO edge short of the window, and startup_dip at tt stopped ("timestep too small ...
+  diodevdd_2kv" of the DCO's ESD replica at 261.9 us).  Cause not established.  Fix: KLU taken
+  out; Sparse 1.3 again, with the one reordered pair_match sample that it voids listed.
+- **Oversubscribed, a run costs more CPU and far more wall time**: in the same run the cdc bench
+  started its three closed-loop runs at once at each corner, and the drawn blocks' configurations
+  ran beside the converter's at nice 5: up to 25 runnable tasks on 8 cores.  The closed-loop runs
+  took 615-660 s of CPU (the run at 640a60e: 519-588 s) and 1,224-1,279 s of wall time each, and
+  the converter's row checks 1,842 s against 1,626 s.  Fix: the closed-loop runs go side by side
+  only while a core is free, and the configurations one after another.
+- **A deck's "thread time" is ngspice's elapsed analysis time, not its CPU time**: a deck run with
+  twelve busy loops beside it on the 8 cores printed "Total analysis time (seconds) = 13.34" where
+  its process took 7.9 s of CPU (user 5.73 s, system 2.21 s; /usr/bin/time).  bench/thread_table.py
+  sums that line for every deck, so a deck's figure grows with the load on the machine; the
+  command benches' figures are CPU time (wait4).  This is one cause of the 1.1-1.8 times moves of
+  unchanged benches between runs noted above.  Not mended: a deck reads no CPU time of its own
+  ngspice; listed with the budget.
