@@ -304,7 +304,7 @@ osc_pair subcircuit swapped for another order of the same elements) in a folder 
   0.7439-0.7453 % and its mean 1.660-1.662 % over the seven orders.  Which pivots made Sparse
   fail at that instant was not established.
 - **KLU moved the closed loop and stopped a start-up run**: in the CI run on a clean clone at
-  commit 7b0d1d7 (KLU for every transient) the closed loop at slow_cold, 1.0 pF ran both rings
+  commit 41c78c5 (KLU for every transient) the closed loop at slow_cold, 1.0 pF ran both rings
   about 3 % slower than their open-loop periods (DCO 3.25-3.28 us at code 0 against 3.187 us open;
   the Sparse 1.3 run at 640a60e: 3.337 us closed against 3.336 us open for the SCO), so its record
   ended one DCO edge short of the window, and startup_dip at tt stopped ("timestep too small ...
