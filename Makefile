@@ -129,8 +129,8 @@ shuffle-check: setup layout
 ## the generated results (doc/results.md and the README's results block) from one CI run:
 ## RUN is the run's clean clone, WALL the CI wall time it printed (s)
 results:
-	$(PY) doc/results.py $${RUN:?RUN, the CI run's clone}/build/signoff --clone $(RUN) \
-	  --command ".ci/run (clean clone, empty HOME)" --wall $${WALL:?WALL, the CI wall time in s}
+	$(PY) doc/results.py $${RUN:?RUN is the CI run clone}/build/signoff --clone $(RUN) \
+	  --command ".ci/run (clean clone, empty HOME)" --wall $${WALL:?WALL is the CI wall time in s}
 
 ## copy the locked limits from the shared lock (never edited here; CI does not run this)
 lock:

@@ -3,12 +3,14 @@ Design review table
 
 The one review table of bbpll-cdc: every finding of the reviews of the plan (the first review,
 DR-1 to DR-8; the two cases of the second review of the plan; the review of the first cut and of
-revision 2, R2-1 to R2-10), each with its failing case, the fix, the test or run that shows it,
+revision 2, R2-1 to R2-10; the third review, R3-1 to R3-12), each with its failing case, the fix, the test or run that shows it,
 and its latest figure with the run that made it.  The findings themselves are the project's
 design review document's; this table is where the project answers them.
 
 Runs are named as follows.  *CI run* is the whole ``.ci/run`` on a clean clone at commit
-968393b (this revision: the model, the decimator and the flow in); *rev 2 CI* the one at 67e61b2.
+968393b (revision 3's model, decimator and flow in); *rev 2 CI* the one at 67e61b2; the rows of
+the third review name their CI runs by commit (640a60e, 239d002), and the latest figures of every
+row stand in the generated results.
 *sim* is a single-bench run of the machine's sign-off command,
 ``signoff sim CONFIG BENCH --corner C``, on 2026-12-22 at the commit that carries this table
 unless the line names an earlier state; *ext* means the ring pair and the phase detector ran
@@ -196,3 +198,54 @@ test ran and the case is closed), **built** (the part exists, its test or run is
      - common white floor alone 9.45 / 9.40 / 9.66 bits; all but the common term 9.79 / 9.54 / 9.95 bits, all
        8.55 / 8.52 / 8.78 (model, CI run)
      - shown
+   * - R3-1 the sign-off rests on Magic's element order
+     - pair_match sample 21 at tt aborted on one order of the extracted pair; rerun on the same
+       netlist it failed again; the stop/resume record loop pieced records together
+     - the extracted netlist in one canonical order (layout/canonical.py); every open-loop record
+       one plain transient of a computed length, rerun from t = 0 if short, never resumed
+       (bench/record.ctl); "too many iterations" and "simulation interrupted" void a run;
+       ``make signoff`` runs every configuration and fails at the end
+     - ``make shuffle-check`` (pair_match at tt, the canonical order and six seeded shuffles of
+       its capacitors); tests/test_canonical.py, tests/test_runner.py, tests/test_shuffle_check.py
+     - two ``make layout`` runs give one file; sample 21 ran on 49 orders with the plain record
+       (hand decks); shuffle check on c52b1b2's sources: 1 of 180 reordered samples voided
+       (shuffle 2, sample 10), every figure within one unit of its last printed digit; the CI
+       runs on clean clones at 640a60e and 239d002 ran every sample of every bench
+     - open (pending: r3_1_order_abort)
+   * - R3-8 documents claim more than the runs show
+     - figures of earlier runs quoted as this revision's; the pending list incomplete; no results
+       table in the README
+     - the tables of rows, transfer, model parameters, error split, thread time and faults
+       written by doc/results.py from one named CI run (doc/results.md, generated), the README's
+       results block by the same script; the pending list completed
+     - tests/test_results.py (a known run, missing and garbled inputs fail); ``make results``
+     - the generated results and the README's block: the CI run on a clean clone at 239d002
+     - built
+   * - R3-9 measurement code with no test; a reset test that passes with an inner X
+     - pd_sample_post read columns by position; couplings.py and the worst-dip pick untested;
+       the phase counter's reset removed left the reset test at 0
+     - pd_sample_post reads by name through measure; the reset test requires valid to rise after
+       each release (valid_missing, the run fails); a constant-ones case reaches the second
+       integrator's top bit
+     - tests/test_pd_sample_post.py, tests/test_couplings.py, tests/test_startup_dip.py,
+       tests/test_decim.py with tests/cases/decim_phase_no_reset.patch; tests/test_match_post.py
+     - every test passes; the patched copy fails with valid_missing = 4; couplings.py's bug (a
+       node with no twin printed nowhere) mended
+     - shown
+   * - R3-11 CI takes 34-39 min against its 30 min
+     - the cdc bench's closed-loop runs one after another are the critical path
+     - the closed-loop runs side by side while a core is free; the periods one ring at a time
+       (ten one-ring records a run for six two-ring ones); each record's first length from the
+       runs before it
+     - CI prints its wall time and the thread table
+     - 1,920 s wall, 10,997 thread-s (3.05 h), closed-loop runs 497-533 s (CI at 239d002);
+       2,184 s and 12,093 s at 640a60e
+     - open (pending: r3_11_ci_wall, r2_7_thread_budget)
+   * - R3-2 to R3-7, R3-10, R3-12 (the margins, the model's mismatch, settled records, the
+       offset and the common-centroid pair, the ring's crossings through the bias, the phase
+       detector's edges)
+     - as the findings state
+     - not built yet
+     - -
+     - -
+     - not built yet (pending: r3_2_restart_any_fall .. r3_12_pd_edges)

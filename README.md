@@ -39,7 +39,7 @@ block its own supply pin (power per block) and leaves Q and CODE apart (open-loo
 ## Results
 
 <!-- results: begin -->
-Results of the CI run at commit 640a60ea4df9aa14047edf137ce748ab20958565, command `.ci/run (clean
+Results of the CI run at commit 239d002d4e3fd4537862ad506a99dcdc0c953e1d, command `.ci/run (clean
 clone, empty HOME)` (bbpll_cdc SIGNOFF PASS, osc_pair SIGNOFF PASS, pd SIGNOFF PASS), written by
 doc/results.py (do not edit this block by hand); the generated results (doc/results.md) hold every
 table and say what made each figure.  Each row at each corner, the worst of its conditions:
@@ -49,8 +49,8 @@ table and say what made each figure.  Each row at each corner, the worst of its 
 | power | transistors; bias schematic | <= 2.5 uW | 1.9154 | not run | not run | met |
 | lock | transistors; bias schematic | <= 0 cycles | 0 | 0 | 0 | met |
 | rise | transistors; bias schematic | >= 1 counts of 128 | 28 | 26 | 32 | met |
-| supply | transistors; bias schematic | <= 1 % FS | 0.1265 | 0.2392 | 0.1921 | met |
-| mismatch | transistors; bias schematic | <= 2 % | 0.76005 | not run | not run | met |
+| supply | transistors; bias schematic | <= 1 % FS | 0.1011 | 0.2731 | 0.1833 | met |
+| mismatch | transistors; bias schematic | <= 2 % | 0.75937 | not run | not run | met |
 | startup | transistors; bias schematic | <= 100 us | 44.668 | 65.735 | 39.382 | met |
 | enob | model | >= 8 bits | 8.545 | 8.501 | 8.77 | met |
 | enob_stretch | model | >= 10 bits | 8.545 | 8.501 | 8.77 | stretch, missed |
@@ -63,9 +63,9 @@ table and say what made each figure.  Each row at each corner, the worst of its 
 | flow_setup | logic | >= 0 ns | 496.38 | not run | not run | met |
 | flow_hold | logic | >= 0 ns | 0.1102 | not run | not run | met |
 | restart | transistors; bias schematic | <= 100 us | 43.224 | 62.178 | 35.627 | met |
-| mismatch_mean | transistors; bias schematic | >= -0.5 and <= 0.5 % | 0.91907 | not run | not run | stretch, missed |
-| pair_mismatch | extracted layout | <= 2 % | 0.74471 | not run | not run | met |
-| pair_mismatch_mean | extracted layout | >= -0.5 and <= 0.5 % | 1.6614 | not run | not run | stretch, missed |
+| mismatch_mean | transistors; bias schematic | >= -0.5 and <= 0.5 % | 0.91967 | not run | not run | stretch, missed |
+| pair_mismatch | extracted layout | <= 2 % | 0.74434 | not run | not run | met |
+| pair_mismatch_mean | extracted layout | >= -0.5 and <= 0.5 % | 1.6613 | not run | not run | stretch, missed |
 | pd_function | extracted layout | <= 0 samples | 0 | 0 | 0 | met |
 
 Transistors: ngspice on bbpll_cdc's cells as configured, the drawn osc_pair and pd extracted, lshift
