@@ -149,16 +149,21 @@ each window, stand in the generated results, sections 1 and 2.
 
 Two 19-bit wrap-around integrators on clk, a phase counter that dumps every 512 cycles, two
 combs at the low rate; a 12-bit Gray counter on sco, two flops into clk, the edges per word for
-locked.  The bench (tb/tb_decim.sv, run by tb/run_decim.py) runs six cases side by side, each
-with its own model and decimator: 1.05, 1.25 and 1.45 pF; an open sensor (0.25 pF); twice the
-range (3 pF); a late VDDA (run rising 3 ms after reset).  It keeps the bits it saw at clk's rising
+locked.  The bench (tb/tb_decim.sv, run by tb/run_decim.py) runs seven cases side by side, each
+with its own decimator: 1.05, 1.25 and 1.45 pF; an open sensor (0.25 pF); twice the range
+(3 pF); a late VDDA (run rising 3 ms after reset), each driven by its own model; and a
+constant-ones bitstream with the model's clock and SCO, whose words must be full scale (512^2)
+and which sets the second integrator's top bit (R3-9).  It keeps the bits it saw at clk's rising
 edges and checks every word with its own triangle-weighted sum, valid low for the first two words,
 locked high in range and low out of it (the decim_bench row).  Out of range the word folds back
 as DR-7 said (in CI 968393b: 0.45 for the open sensor, 0.69 at 3 pF, with 1024 and 353 SCO edges
 a word, and locked low).  The reset bench (tb/tb_sinc2_reset.sv) starts two decimators with every
 register unknown, resets them with an edge and with rst_n low from time zero, and again
 mid-word, and counts the unknown output bits after each reset (the decim_reset row; in CI
-968393b 21 of 21 output bits were unknown before reset and 0 in 8,597 samples after).
+968393b 21 of 21 output bits were unknown before reset and 0 in 8,597 samples after).  It also
+requires valid high at word 3 after each of the four releases (valid_missing; the run fails
+otherwise, R3-9): with the phase counter's reset taken out, a patched copy's outputs stay known
+and at 0, and valid_missing reads 4.
 
 The flow (flow/run.py, the kit's stock OpenROAD flow on one thread): clk at 1000 ns (below the
 fastest DCO period, at fast_hot: the generated results, section 2), sco at 500 ns (twice as fast,
