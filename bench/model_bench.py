@@ -46,7 +46,7 @@ def main():
     # ---- 1. periods, one ring at a time ----
     t_sco, t_dco, duty, _ = decks.open_loop_runs(out, common, decks.OPEN_RUNS)
     fit = lm.fit_periods(t_sco, t_dco[0], t_dco[1])
-    params = lm.model_params(fit, float(np.mean([duty[c] for c in (1.0, 1.25, 1.5)])))
+    params = lm.model_params(fit, float(np.mean(list(duty.values()))))   # the SCO runs of OPEN_RUNS
     lm.print_params(fit, params)
 
     # ---- 2. noise terms (an estimate from .noise: ngspice has no periodic noise analysis) ----

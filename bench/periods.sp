@@ -70,16 +70,7 @@ foreach v 0.8 1.0
     .include record.ctl
     rusage time
     wrdata $fn v(xdut.sco_a) v(xdut.clk_a)
-    * this record's period: the running ring's last edges' spacing
-    foreach ring $rings
-      let xr = $ring gt vh
-      let n = length(xr)
-      let up = (xr[1,n-1] - xr[0,n-2]) gt 0
-      let tt = time[1,n-1]
-      let te = tt * up
-      let tlast = vecmax(te)
-      let tlong = tlast - vecmax(te * (te lt tlast))
-    end
+    let tlong = tper
     if $v = 0.8
       let tl08[k] = tlong
     end

@@ -38,3 +38,14 @@ while done = 0
     end
   end
 end
+* the record's longest last period, either ring: a later record's first length
+let tper = 0
+foreach ring $rings
+  let xr = $ring gt vh
+  let n = length(xr)
+  let te = time[1,n-1] * ((xr[1,n-1] - xr[0,n-2]) gt 0)
+  let tlast = vecmax(te)
+  if tlast - vecmax(te * (te lt tlast)) gt tper
+    let tper = tlast - vecmax(te * (te lt tlast))
+  end
+end

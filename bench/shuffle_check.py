@@ -5,7 +5,6 @@
 """R3-1, outside CI (make shuffle-check).
 
     python3 bench/shuffle_check.py SEED [SEED ...]     pair_match at tt on each shuffled copy
-    python3 bench/shuffle_check.py --find FIRST LAST   the first seed whose copy voids a sample
     python3 bench/shuffle_check.py --report COMMIT OUT SEED ...   the table of the runs made
 """
 
@@ -148,15 +147,6 @@ def main(argv):
         return 1
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        if argv[:1] == ["--find"]:
-            first, last = int(argv[1]), int(argv[2])
-            for seed in range(first, last + 1):
-                voided, _, _ = compare({}, run(f"s{seed}", shuffled(seed)))
-                print(f"shuffle {seed}: voided samples {voided or '-'}", flush=True)
-                if voided:
-                    return 0
-            print(f"shuffle_check: no seed in {first}..{last} voids a sample")
-            return 1
         seeds = [int(s) for s in argv]
         if not seeds:
             raise CheckError("give the shuffle seeds")

@@ -286,8 +286,9 @@ edge); the other 179 samples ran, every figure within one unit.  The generated s
 solver KLU: no sample voided on any of the seven orders; KLU was then taken out again, as it moved
 the closed loop (failure log).  So an order other than the canonical one can still void a sample:
 a listed miss (signoff/pending, r3_1_order_abort).  Exact equality of every printed figure does not
-hold either: the transient's numerical noise (about 0.15 ns a cycle at reltol = 1e-3) puts 7 to 10
-samples of 30 on either side of a rounding boundary.
+hold either: the transient's numerical noise (about 0.15 ns a cycle at reltol = 1e-3; hand decks of
+pair_match sample 21 at tt, extracted pair, failure log) puts 7 to 10 samples of 30 on either
+side of a rounding boundary (the shuffle check runs above, extracted pair).
 
 ## 12. Curves
 

@@ -137,7 +137,7 @@ used the project's netlists and the kit's models in a folder under /tmp.
   Fix: v(vdda) saved.
 
 ### Blocks
-- **bias (R2-1), from the helper's runs:** the 40 and 60 um devices became series stacks of 10 um
+- **bias (R2-1), from the block's single-bench runs behind commit 1c3df27** (`signoff sim signoff/bbpll_cdc.toml bias_char --corner C`, schematic): the 40 and 60 um devices became series stacks of 10 um
   units.  The core's NMOS mirror bottoms and output diode then took 21 instances; their mismatch
   and noise move both rings' currents alike and cancel in the converter's ratio, so the mirror
   bottoms became one 0.25/10 um device each (same W/L); the output diode, tried as one 1/10 um
@@ -154,7 +154,7 @@ used the project's netlists and the kit's models in a folder under /tmp.
   reached only VDDA - 0.15 V (PMOS switch instead); a single switch let H drain back during the
   1 us fall (two weak devices in series, 0.6 pF); clearing G from VPO failed as VPO was kicked
   below VSS (cleared from VN); G released too early (0.15 pF on G).
-- **pd (R2-3), from the helper's runs:** an all-0.13 um master latch regenerated with tau =
+- **pd (R2-3), from the block's single-bench runs behind commit cfd9e8e** (`signoff sim signoff/bbpll_cdc.toml pd_char --corner C`, schematic): an all-0.13 um master latch regenerated with tau =
   1.7-4 ns at slow_cold; cross NMOS at L = 0.35 um gave 0.6-0.7 ns.  The falling-edge
   non-overlap was 50 ps at fast_hot with a balanced CKB inverter; a low-trip CKB inverter and
   0.8 um clock PMOS in the slave's gates gave 0.30-0.74 ns.  The master-slave costs 15-40 %
@@ -175,7 +175,7 @@ used the project's netlists and the kit's models in a folder under /tmp.
   widened Metal1 strips for Via1 enclosure; signoff's pex refuses the kit's ESD cells, so the
   project's extracted netlist is Magic's with those cells as kit subcircuits; `flatten
   -nolabels` dropped the top cell's labels.
-- **pd layout, from the helper's runs:** the placer did not count the generator's gate end-caps
+- **pd layout, from the `make layout-pd` and `signoff run signoff/pd.toml` runs behind commit cfd9e8e:** the placer did not count the generator's gate end-caps
   (Gat.b, 8 markers); a poly jog ran 0.135 um from a pad (Gat.b); CK on the track beside QM
   put 1.31 fF of coupling on QM (CK moved over the VSS rail: 0.37 fF); labels on a via row moved
   to Via1 (put on plain Metal1).
@@ -195,7 +195,7 @@ used the project's netlists and the kit's models in a folder under /tmp.
   loop and the open-loop periods carry the different rounding.  Not mended: a canonical order of
   the extracted netlists (the pair's own, and signoff's extraction of the pd) would make the
   figures repeat exactly; the spread is one count and a few tenths of a ns.
-- **Second pass of the pair's layout, from the helper's runs:** Magic's ext2spice looped for
+- **Second pass of the pair's layout, from the `make layout` and `signoff run signoff/osc_pair.toml` runs behind commit af8782f:** Magic's ext2spice looped for
   12 minutes when a 0.05 um gap split the DCO half's VDDA spine from its well-tie strip and left
   the well a floating net (the spine now overlaps the strip, and `make layout` runs Magic under
   `timeout 300`); the four VBP decoupling devices' gates were open (LVS saw 4 x w=10 against
@@ -216,7 +216,7 @@ used the project's netlists and the kit's models in a folder under /tmp.
   compiler's output fails the run (tests/test_loop_model.py).  With it, ENOB at tt went from
   8.75 to 8.41 bits.
 - **The model never ran again after `run` fell** (a supply dip stopped the rings for good: 44 DCO
-  edges before a dip and after it, from the decimator helper's bench).  Fix: each ring's process
+  edges before a dip and after it, from the decimator bench's first version, before commit eeefb0e).  Fix: each ring's process
   waits for `run` to rise again and restarts from PHASE0 and CODE0.
 - **From an all-unknown start with rst_n low from time zero and no edge, Icarus left every
   decimator output unknown** (the reset synchroniser's flops saw no negative edge and rst_c went
@@ -227,7 +227,7 @@ used the project's netlists and the kit's models in a folder under /tmp.
   reaches (the extracted PMOS had its gate on a floating net).  The fault's patch taps row 1's
   short gates at their own contacts with a Metal2 lane to the trunk, so the faulty pair still
   matches its faulty schematic (extracted netlist read: both devices on VBP and IREF).
-- **The ring-noise helper's first stage weights failed under signoff's default tolerances**:
+- **The ring-noise code's first stage weights (before commit eeefb0e) failed under signoff's default tolerances**:
   stage 2's falling delay is about zero, of either sign (its weak inputs trip about when stage
   1's slow ramp reaches VDDA/2), and cutting the window by time dropped or doubled it.  Fix: the
   delays are walked edge by edge round the ring, so they add up to the period exactly; a
@@ -250,7 +250,7 @@ used the project's netlists and the kit's models in a folder under /tmp.
   ngspice a sparser or denser matrix ordering.  Not mended; the budgets stand in the pending
   list with each run's figures.
 - **The decimator did not fit the core first asked of the flow** (about 60 x 60 um, from the
-  flow helper's first runs): after synthesis its cells alone took 17,850 um2 (171 flops, 8,377
+  first runs of flow/run.py, before commit eeefb0e): after synthesis its cells alone took 17,850 um2 (171 flops, 8,377
   um2 of them).  Fix: the core from a 40 % utilisation (flow/config.mk), 251 x 251 um of die,
   routed with 0 violations.
 
@@ -304,7 +304,7 @@ osc_pair subcircuit swapped for another order of the same elements) in a folder 
   0.7439-0.7453 % and its mean 1.660-1.662 % over the seven orders.  Which pivots made Sparse
   fail at that instant was not established.
 - **KLU moved the closed loop and stopped a start-up run**: in the CI run on a clean clone at
-  commit 41c78c5 (KLU for every transient) the closed loop at slow_cold, 1.0 pF ran both rings
+  commit 41c78c5 (KLU for every transient; pair and phase detector extracted) the closed loop at slow_cold, 1.0 pF ran both rings
   about 3 % slower than their open-loop periods (DCO 3.25-3.28 us at code 0 against 3.187 us open;
   the Sparse 1.3 run at 640a60e: 3.337 us closed against 3.336 us open for the SCO), so its record
   ended one DCO edge short of the window, and startup_dip at tt stopped ("timestep too small ...
@@ -323,3 +323,10 @@ osc_pair subcircuit swapped for another order of the same elements) in a folder 
   command benches' figures are CPU time (wait4).  This is one cause of the 1.1-1.8 times moves of
   unchanged benches between runs noted above.  Not mended: a deck reads no CPU time of its own
   ngspice; listed with the budget.
+- Bench: **the first clean-clone CI of the results script failed in pytest**: its test run folder
+  was named build/, which .gitignore drops, so the clone had no inputs (CI at 3e9135d, 40 s).
+  Fix: tests/cases/results/run.
+- Bench: **the periods records at 1.0 V reran**: their first length took the 0.8 V record's
+  period times 1.1, and the period grows about as the supply (2.60 us at 1.0 V against 2.02 us at
+  0.8 V, DCO code 0, tt; `signoff sim signoff/bbpll_cdc.toml periods --corner tt`, schematic bias,
+  extracted pair), so 3 of 6 records a run ran twice.  Fix: times 1.4.

@@ -1,4 +1,6 @@
-# The loop model (model/cdc_loop.sv)
+<!-- ========================================================================================== -->
+# model/README.md: the loop model and its parameters
+<!-- ========================================================================================== -->
 
 A real-number SystemVerilog model of the converter's loop, for the chip's simulations and for
 the resolution row: `cdc_loop` drives BS, CLK and SCO as the converter's 1.2 V outputs do, from
@@ -23,8 +25,8 @@ The 1.2 V clock is the inverted DCO (it rises half a DCO period after BS moves);
 code TCQ after the DCO edge.
 
 ## Noise terms (an estimate from .noise: ngspice has no periodic noise analysis)
-From `bench/ring_noise.py` at the corner's bias point, on the schematic ring (the drawn pair
-has no inner names to probe); turned into the model's terms by `loop_model.noise_params`:
+From `bench/noise.py` at the corner's bias point, on the schematic ring (the drawn pair
+has no inner names to probe); turned into the model's terms by `noise_params` (model/loop_model.py, which also fits the periods and runs the model):
 - `SIG_W`, the stages' own white noise as period jitter: sum over stages and sides of
   (weight x T) x S_own,white / 2, the weight being the share of the period over which that
   stage's starving current integrates (a transient of the schematic SCO);
