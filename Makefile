@@ -65,7 +65,8 @@ flow-png:
 open-sensor: setup layout
 	$(SIGNOFF) sim $(CONFIG) open_sensor --corner tt
 
-## the drawn blocks, GDS under build/ only (both configurations and every whole-circuit bench read them)
+## the drawn blocks, GDS under build/ only (both configurations and every whole-circuit bench read them);
+## each fails where a part of its N+ Activ lies over 20 um from a substrate tie (LU.b, layout/latchup.py)
 ## the drawn ring pair: build/layout/osc_pair.gds and the project's extracted netlist beside it,
 ## from layout/osc_pair.tcl with the kit's Magic generators (about 2 s; signoff/osc_pair.toml reads both)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -80,6 +81,7 @@ layout-osc_pair:
 	  grep -A8 '^ERROR' build/layout/osc_pair.log; echo "layout-osc_pair: see build/layout/osc_pair.log"; exit 1; fi
 	$(PY) layout/canonical.py build/layout/osc_pair_magic.spice build/layout/osc_pair_extracted.spice
 	@grep '^osc_pair:' build/layout/osc_pair.log
+	$(PY) layout/latchup.py build/layout/osc_pair.gds osc_pair
 
 ## the drawn phase detector: build/layout/pd.gds from layout/pd.tcl with the kit's Magic
 ## generators (about 1 s; signoff/pd.toml reads it)
@@ -91,6 +93,7 @@ layout-pd:
 	@if grep -q '^ERROR' build/layout/pd.log || [ ! -s build/layout/pd.gds ]; then \
 	  grep -A8 '^ERROR' build/layout/pd.log; echo "layout-pd: see build/layout/pd.log"; exit 1; fi
 	@grep '^pd:' build/layout/pd.log
+	$(PY) layout/latchup.py build/layout/pd.gds pd
 
 ## DR-3, outside CI: the match bench's mean and sigma (30 seeded samples, tt), then 1.0 pF at
 ## slow_cold and 1.5 pF at fast_hot with the SCO detuned by mean +- 3 sigma (as an equivalent

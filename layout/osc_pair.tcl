@@ -217,6 +217,8 @@ set UPS  28.41      ;# PS column
 set UVDD 40.4       ;# VDDA spine
 set UI   5.0        ;# IREF trunk (over NS and the ND legs)
 set UV   31.5       ;# VBP trunk (over PS and the PMOS diodes)
+set UC3  23.81      ;# legs' column 3 (PMOS, in the well)
+set UT   23.13      ;# substrate tie right of column 2
 set SIZES {
     NS1 {n 1.875 10} NI1 {n 2 0.5} PI1 {p 4 0.5} PS1 {p 7.0 10}      FN1 {n 2 0.3} FP1 {p 4 0.3}
     NS2 {n 1.125 10} NI2 {n 0.6 6} PI2 {p 0.6 6} PS2 {p 4.2 10}      FN2 {n 2 0.3} FP2 {p 4 0.3}
@@ -341,7 +343,7 @@ proc mims {} {
 # ==== the bias legs ===========================================================================
 # Per ring: ND1-6 and NL7-12 in column 1 (u 0.75), NL1-6 and ND7-12 in column 2 (u 12.03), so
 # that ND and NL share one centroid; the PMOS diode PD1-4 and the VBP decoupling CP1-2 in column
-# 3 (u 23.31, in the well), the IREF decoupling CN on top of column 1.  Each unit: {device column
+# 3 (u 23.81, in the well), the IREF decoupling CN on top of column 1.  Each unit: {device column
 # row end}, end = where its drain is (in or out); a chain's next unit starts at the same end.
 set LEGS {}
 foreach {c first} {1 ND 2 NL} {
@@ -352,8 +354,8 @@ foreach {c first} {1 ND 2 NL} {
     }
 }
 proc legs {y0} {
-    global LEGS UI UV UVDD SIDE NETS
-    set U {1 0.75 2 12.03 3 23.31}
+    global LEGS UI UV UVDD UC3 UT SIDE NETS
+    set U {1 0.75 2 12.03}
     set P 2.25
     foreach l $LEGS {
         lassign $l name c row end
@@ -403,8 +405,12 @@ proc legs {y0} {
     set yv [expr {$y + 1.54}]
     cut 1 $u1 $y
     v VSS metal2 $u1 $y $yv
-    h VSS metal2 $yv $u1 0.0
+    h VSS metal2 $yv $UT 0.0
     cut 1 0.0 $yv
+    # column 2's outer end lies 22.5 um from the axis tie: a tie of its own beside it (LU.b, each
+    # part of N+Activ within 20 um of a substrate tie), on the VSS bar above the legs
+    tap p VSS $UT [expr {$y0 - 0.2}] [expr {$yv + 0.3}]
+    cut 1 $UT $yv
     # the second IREF trunk (column 2), joined below the legs
     set yj [expr {$y0 - 0.9}]
     h [N IREF] metal2 $yj $UI 17.8
@@ -420,7 +426,7 @@ proc legs {y0} {
     # PMOS diode and VBP decoupling in column 3
     set y $y0
     foreach {name w} {PD1 1.55 PD2 1.55 PD3 1.55 PD4 1.55 CP1 10 CP2 10} {
-        dev $name p $w 10 23.31 $y
+        dev $name p $w 10 $UC3 $y
         if {$name in {PD2 PD4}} {swap $name}
         gtap $name $UV
         set y [expr {$y + $w + 1.0}]
@@ -561,7 +567,7 @@ proc sco_entry {} {
 
 # ==== the whole block =========================================================================
 proc draw {} {
-    global SIDE DEVS UVDD J2
+    global SIDE DEVS UVDD J2 UC3
     foreach SIDE {s d} {
         set top [stages]
         mims
@@ -570,7 +576,7 @@ proc draw {} {
         # wells and ties: the axis ptap (drawn by both sides), the PMOS well and its VDDA tie
         tap p VSS 0.0 -62.0 [expr {$ytop + 0.6}]
         R "" nwell $J2 -0.8 41.2 29.5
-        R "" nwell 23.31 29.0 41.2 [expr {$y0 + 32.0}]
+        R "" nwell $UC3 29.0 41.2 [expr {$y0 + 32.0}]
         tap n VDDA $UVDD -0.5 [expr {$y0 + 31.6}]
         v VDDA metal1 $UVDD [expr {$y0 + 31.4}] [expr {$ytop + 0.8}]
         if {$SIDE eq "d"} {passives; v VDDA metal1 $UVDD -56.8 -0.6} else {sco_entry}

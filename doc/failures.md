@@ -330,3 +330,14 @@ osc_pair subcircuit swapped for another order of the same elements) in a folder 
   period times 1.1, and the period grows about as the supply (2.60 us at 1.0 V against 2.02 us at
   0.8 V, DCO code 0, tt; `signoff sim signoff/bbpll_cdc.toml periods --corner tt`, schematic bias,
   extracted pair), so 3 of 6 records a run ran twice.  Fix: times 1.4.
+
+## Latch-up ties of the pair (issue of the kit's rules, 2026-12-24)
+
+- **LU.b broken at the 24 leg devices of the legs' column 2, with signoff's drc clean** (the
+  issue's check of the layout at 0b7da57; made again here with `make layout` and
+  `python3 layout/latchup.py build/layout/osc_pair.gds osc_pair` on that commit's sources: 22.53
+  um). Cause: each column-2 leg's N+ Activ runs from 12.0 to 22.7 um off the axis, its far end
+  22.5 um from the axis tie, the only tie in reach; the kit's deck flags only N+ Activ wholly
+  beyond 20 um, where the rule bounds every part of it. Fix: a substrate tie between column 2 and
+  column 3 (column 3 and its well 0.5 um outwards), on the VSS bar above the legs; `make layout`
+  measures the farthest part on every build and fails over 20 um.

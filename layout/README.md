@@ -29,6 +29,10 @@
   every ring node over the other ring. The legs keep one: ND1-6 and NL7-12 in column 1, NL1-6 and
   ND7-12 in column 2, so that ND and NL share a centroid; PD1-4 and the VBP decoupling in column 3,
   the IREF decoupling CN on top of column 1.
+- **Substrate ties.** Besides the axis tie, column 2 has a tie of its own between its outer end
+  and column 3's well, on the VSS bar above the legs: the legs' far ends lie 22.5 um from the
+  axis tie, and rule LU.b bounds every part of N+ Activ to 20 um from a tie. The switch and its
+  replica have ties beside them.
 - **The dco's passives** (right half, below the stages). Cb and Cr as 4 x 5 units of 8.6 um:
   Cb (5) | Cr (2 x 5) | Cb (4, middle slot empty), so Cr's centroid is the array's and Cb's lies
   1.75 um from it; Cr's bottom plates are one Metal5 plate (CRB), 2 um from Cb's, the Cr switch
@@ -43,6 +47,11 @@
   on the final layout, 2026-12-22).
 
 ## Checks and extraction
+- latch-up: `make layout` measures, for each drawn block, the farthest part of N+ Activ in PWell
+  from a substrate tie (layout/latchup.py, ties grown into octagons as the kit's deck grows them)
+  and fails over LU.b's 20 um; the build's log prints the figure. The kit's deck, which signoff's
+  drc runs, flags only N+ Activ that lies wholly beyond 20 um, so it passes a long device whose
+  far end breaks the rule.
 - drc: the kit's KLayout deck, no violation. lvs: the kit's KLayout deck (signoff takes it for the
   ESD cells), against the schematic without wire estimates.
 - pex: Magic cannot extract the kit's ESD cells, so `extracted` names the project's own netlist,
