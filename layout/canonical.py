@@ -16,6 +16,9 @@ from pathlib import Path
 # Magic writes a cell's capacitors in another order each run, and ngspice's sums then round
 # differently; the lines from this one on (the kit's ESD cells) keep their place
 APPENDED = "* appended"
+# Magic also writes couplings that round to 0 at its printed digits: a 0 F capacitor carries no
+# charge but puts zeros into the matrix's structure, which moves Sparse's pivot order; one such
+# netlist aborted a match sample ('timestep too small', failure log), so they are dropped
 
 
 class NetlistError(Exception):
@@ -53,9 +56,10 @@ def _value(word):
 
 def _body(elements, shuffle):
     # devices by their text, capacitors by their nets (in name order) and value, both renumbered
-    # from 0; a shuffle moves only the capacitors (each device keeps its mismatch draw)
+    # from 0, capacitors of 0 F left out; a shuffle moves only the capacitors (each device keeps
+    # its mismatch draw)
     devices = sorted(e for k, e in elements if k == "X")
-    caps = sorted((e for k, e in elements if k == "C"), key=lambda e: (e[0], e[1], _value(e[2]), e[3]))
+    caps = sorted((e for k, e in elements if k == "C" and _value(e[2]) != 0), key=lambda e: (e[0], e[1], _value(e[2]), e[3]))
     caps = [f"C{n} {a} {b} {v}{note}" for n, (a, b, v, note) in enumerate(caps)]
     if shuffle is not None:
         random.Random(shuffle).shuffle(caps)

@@ -32,9 +32,10 @@ def test_the_canonical_file_holds_the_same_elements_sorted_and_renumbered():
     text = cn.canonical((CASES / "magic_a.spice").read_text())
     lines = text.splitlines()
     body = lines[lines.index(".subckt pair VDDA VSS A B") + 1:lines.index("* appended: the kit's cells")]
+    # the 0 F coupling is left out, the smallest non-zero one kept
     assert body == ["X0 A B VSS VSS sg13_lv_nmos w=1u l=2u",
                     "X1 B A VDDA VDDA sg13_lv_pmos w=1u l=1u",
-                    "C0 A B 0",
+                    "C0 A B 0.00001f",
                     "C1 A B 0.5f",
                     "C2 A VSS 2.2f $ **FLOATING",
                     "C3 B VDDA 1.1f"]

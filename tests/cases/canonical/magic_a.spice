@@ -6,6 +6,7 @@ C0 B A 0.5f
 C1 A VSS 2.2f $ **FLOATING
 C2 VDDA B 1.1f
 C3 A B 0
+C4 B A 0.00001f
 * appended: the kit's cells
 XE VDDA A VSS diodevdd_2kv
 .ends pair

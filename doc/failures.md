@@ -341,3 +341,13 @@ osc_pair subcircuit swapped for another order of the same elements) in a folder 
   beyond 20 um, where the rule bounds every part of it. Fix: a substrate tie between column 2 and
   column 3 (column 3 and its well 0.5 um outwards), on the VSS bar above the legs; `make layout`
   measures the farthest part on every build and fails over 20 um.
+- **A match sample aborted on the new tie's extracted pair** (CI on a clean clone at adf8ed9:
+  tt sample 10, 'timestep too small' at the DCO's node B2 at 12.75 us, during an SCO falling edge,
+  in the record and in its rerun; replayed alone from signoff's sample folder, the same).
+  Cause: numerical, as in the reordered-netlist abort (R3-1): the tie moved a few bias-node
+  couplings by tenths of a fF, and ngspice's matrix took another path. The same deck ran past
+  that instant both with the extracted netlist's 65 capacitors of 0 F left out and with a 10 ns
+  maximum step. Fix: layout/canonical.py leaves out capacitors of 0 F (Magic writes a coupling
+  that rounds to 0 at its digits; one carries no charge, only zeros in the matrix's structure);
+  `signoff sim signoff/bbpll_cdc.toml match --corner tt` then ran all 30 samples. The cause
+  inside the solver is not found.
