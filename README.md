@@ -105,7 +105,7 @@ design failure met, with its cause and fix.
 make test          # the project's test command (CI): pytest, the layouts, then `signoff run` whole on each configuration in signoff/
 make main          # the whole circuit converting at tt, 1.0/1.25/1.5 pF, extracted core (about 12 min on an idle machine: three closed-loop runs side by side)
 make tools         # what every target needs: Icarus installed from Debian's packages if missing, the EDA tools, kit and flow checked
-make layout        # build/layout/osc_pair.gds (+ its extracted netlist, in one canonical order) and build/layout/pd.gds
+make layout        # build/layout/osc_pair.gds (+ its extracted netlist, in one canonical order) and build/layout/pd.gds; fails where N+ Activ lies over 20 um from a tie
 make model         # the loop model's parameters and ENOB at tt (the model bench, about 4 min)
 make ring-noise    # outside CI: the ring's per-stage .noise figures at the three corners
 make decim         # the decimator's Icarus benches (about 2 s)
@@ -129,7 +129,8 @@ the three configurations one after another and fails at the end if any of them f
 
 - `spice/`: the blocks, one a file: bias, starved_inv, ring, sco, dco, osc_pair, pd, lshift, cdc.
 - `layout/`: Magic Tcl scripts of the drawn blocks (osc_pair, pd), the canonical order of the
-  extracted netlist (`canonical.py`) and the coupling report.
+  extracted netlist (`canonical.py`), the farthest N+ Activ from a substrate tie (`latchup.py`,
+  LU.b, run by `make layout`) and the coupling report.
 - `bench/`: the ngspice benches (decks; the cdc, model and ring_noise command benches), the
   sensor bench model, the start states, the open-loop record loop (`record.ctl`), the one module
   that runs ngspice and Icarus (`runner.py`), the whole converter's decks (`decks.py`), the

@@ -238,8 +238,12 @@ holds that stage's four devices of both rings (each SCO device and its DCO twin 
 mirror-symmetric, not interleaved: a departure from the specification's common-centroid stages,
 listed); the legs' NMOS diode and mirror leg share a centroid within each ring; the Cb/Cr array is
 point-symmetric with Cr's bottom plate one Metal5 plate over its switch.  The planted layout fault
-(a leg finger of the SCO wired to the DCO's IREF) fails LVS.  The pictures below were drawn by
-`doc/layout_png.py` (`klayout -zz -r`) and committed at f8a6a9e (osc_pair) and cfd9e8e (pd).
+(a leg finger of the SCO wired to the DCO's IREF) fails LVS.  Every part of either block's N+
+Activ in PWell lies within 20 um of a substrate tie (rule LU.b): `make layout` measures the
+farthest part on each build (layout/latchup.py) and fails over 20 um, since the kit's deck flags
+only N+ Activ wholly beyond it; the legs' column 2 has a tie of its own for it.  The pictures
+below were drawn by `doc/layout_png.py` (`klayout -zz -r`) and committed at adf8ed9 (osc_pair)
+and cfd9e8e (pd).
 
 ![osc_pair layout](osc_pair_layout.png)
 ![pd layout](pd_layout.png)
