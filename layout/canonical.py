@@ -17,8 +17,7 @@ from pathlib import Path
 # differently; the lines from this one on (the kit's ESD cells) keep their place
 APPENDED = "* appended"
 # Magic also writes couplings that round to 0 at its printed digits: a 0 F capacitor carries no
-# charge but puts zeros into the matrix's structure, which moves Sparse's pivot order; one such
-# netlist aborted a match sample ('timestep too small', failure log), so they are dropped
+# charge, only zeros in the matrix's structure that move Sparse's pivot order, so it is left out
 
 
 class NetlistError(Exception):

@@ -1,6 +1,9 @@
-<!-- ========================================================================================== -->
-# model/README.md: the loop model and its parameters
-<!-- ========================================================================================== -->
+<!--
+==============================================================================================
+model/README.md: the loop model and its parameters
+==============================================================================================
+-->
+# Loop model
 
 A real-number SystemVerilog model of the converter's loop, for the chip's simulations and for
 the resolution row: `cdc_loop` drives BS, CLK and SCO as the converter's 1.2 V outputs do, from
